@@ -1,0 +1,34 @@
+* Supply current in the two illegal pin states, en = pd = 0 and en = pd = 1, from transients
+
+.include ../spice/follower.spice
+
+.param vin=0.6
+.param en_level=0 pd_level=0
+
+* supply and pins
+Vdd vdd 0 {vdd}
+Ven en_source 0 {en_level*vdd}
+Ren en_source en 100
+Vpd pd_source 0 {pd_level*vdd}
+Rpd pd_source pd 100
+Vin in_source 0 {vin}
+Rin in_source in 1k
+
+xdut vdd 0 in out en pd follower
+
+* sample capacitor and the wire to it
+Cload out 0 5p
+xwire out 0 cparasitic c=200f
+
+.control
+tran 1n 2u 0 10n
+meas tran supply_low avg i(vdd) from=1u to=2u
+echo "both_low $&supply_low" > results.txt
+
+alterparam en_level=1
+alterparam pd_level=1
+reset
+tran 1n 2u 0 10n
+meas tran supply_high avg i(vdd) from=1u to=2u
+echo "both_high $&supply_high" >> results.txt
+.endc

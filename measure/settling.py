@@ -1,0 +1,34 @@
+"""Settling of the output to its final value."""
+
+import numpy
+
+from .runs import BenchError, CircuitFailure
+
+# The specification's settling band
+BAND_V = 0.6e-3
+
+# The final value comes from the enabled closed-loop operating point, and must lie this close to the
+# input, so that a buffer that settles to the wrong level gives no figure.
+FINAL_TOLERANCE_V = 5e-3
+
+
+def check_final(final, target):
+    if abs(final - target) > FINAL_TOLERANCE_V:
+        raise CircuitFailure(f"the output settles to {final:.4f} V for an input of {target:.4f} V, "
+                         f"more than {1000 * FINAL_TOLERANCE_V:g} mV away")
+
+
+def settling_time(time, value, final, start, stop):
+    """Seconds from start until the output stays within the band around final, up to stop."""
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 2:
+        raise BenchError(f"the run has fewer than two points between {start:g} s and {stop:g} s")
+    times, error = time[inside], numpy.abs(value[inside] - final)
+    if error[-1] > BAND_V:
+        raise CircuitFailure(f"the output is {1000 * error[-1]:.2f} mV from its final value at {stop:g} s, outside the band")
+    outside = numpy.nonzero(error > BAND_V)[0]
+    if not len(outside):
+        return 0.0
+    k = outside[-1]
+    share = (error[k] - BAND_V) / (error[k] - error[k + 1])
+    return times[k] + share * (times[k + 1] - times[k]) - start

@@ -1,0 +1,215 @@
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy
+import pytest
+
+from measure import loop, settling
+from measure.benches import frame_bench, loop_bench, range_bench
+from measure.runs import BenchError, check_log, check_reference, read_results
+
+CASES = Path(__file__).parent / "cases"
+
+
+def known_ratio(frequency):
+    """The return ratio of tests/cases/loop_known.sp, worked out by hand."""
+    s = 2j * numpy.pi * frequency
+    first = 1e6 / (1 + s * 1e6 * 1e-12)
+    output = 1e4 / (1 + s * 1e4 * 10e-12)
+    load = 20e3 / (1 + s * 20e3 * 1e-12)
+    return 1e-3 * first * 10e-3 * output * load / (output + load)
+
+
+def known_figures():
+    frequency = numpy.logspace(0, 9, 900001)
+    ratio = known_ratio(frequency)
+    k = numpy.nonzero(numpy.abs(ratio) <= 1)[0][0]
+    return 20 * numpy.log10(abs(ratio[0])), frequency[k], 180 + numpy.degrees(numpy.angle(ratio[k]))
+
+
+# Loop gain
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+def test_loop_of_known_circuit(tmp_path):
+    shutil.copy(CASES / "loop_known.sp", tmp_path)
+    subprocess.run(["ngspice", "-b", "loop_known.sp"], cwd=tmp_path, check=True, capture_output=True)
+    voltage = numpy.loadtxt(tmp_path / "loop_voltage.txt")
+    current = numpy.loadtxt(tmp_path / "loop_current.txt")
+    gain, ugb, margin = loop.figures(*loop.return_ratio(voltage, current))
+    want_gain, want_ugb, want_margin = known_figures()
+    assert gain == pytest.approx(want_gain, abs=0.05)
+    assert ugb == pytest.approx(want_ugb, rel=0.01)
+    assert margin == pytest.approx(want_margin, abs=0.3)
+
+
+def synthetic_runs(frequency, forward, output, load):
+    """The two probe runs of an amplifier -forward with output impedance output, driving load."""
+    # voltage injection of 1 V between out (x) and inn (y)
+    inn = 1 / (1 + forward + output / load)
+    out = inn - 1
+    # current injection of 1 A into inn; i(vprobe) flows from inn to out
+    through = (1 + forward) * (load / output) / (1 + (1 + forward) * load / output)
+    voltage = numpy.column_stack([frequency, out.real, out.imag, frequency, inn.real, inn.imag])
+    current = numpy.column_stack([frequency, through.real, through.imag])
+    return voltage, current
+
+
+@pytest.mark.parametrize("output, load", [(1e3, 5e3), (5e3, 1e3)])
+def test_return_ratio_keeps_the_load(output, load):
+    frequency = numpy.logspace(0, 8, 81)
+    forward = 1000 / (1 + 1j * frequency / 1e4)
+    _, ratio = loop.return_ratio(*synthetic_runs(frequency, forward, output, load))
+    assert numpy.allclose(ratio, forward * load / (output + load), rtol=1e-9)
+
+
+def test_positive_feedback_gives_no_margin():
+    frequency = numpy.logspace(0, 8, 81)
+    with pytest.raises(BenchError):
+        loop.figures(frequency, -1000 / (1 + 1j * frequency / 1e4))
+
+
+def test_loop_that_never_crosses_unity():
+    frequency = numpy.logspace(0, 3, 31)
+    with pytest.raises(BenchError):
+        loop.figures(frequency, 1000 / (1 + 1j * frequency / 1e6))
+
+
+# Settling
+
+def exponential(start, final, step, tau, stop):
+    time = numpy.linspace(0, stop, 20001)
+    value = numpy.where(time < start, final - step, final - step * numpy.exp(-(time - start) / tau))
+    return time, value
+
+
+def test_settling_of_an_exponential():
+    time, value = exponential(1e-6, 0.6, 0.5, 100e-9, 5e-6)
+    seconds = settling.settling_time(time, value, 0.6, 1e-6, 5e-6)
+    assert seconds == pytest.approx(100e-9 * numpy.log(0.5 / settling.BAND_V), rel=0.01)
+
+
+def test_settling_that_never_ends():
+    time, value = exponential(1e-6, 0.6, 0.5, 1e-6, 5e-6)
+    with pytest.raises(BenchError):
+        settling.settling_time(time, value, 0.6, 1e-6, 5e-6)
+
+
+def test_final_value_far_from_the_input():
+    settling.check_final(0.603, 0.6)
+    with pytest.raises(BenchError):
+        settling.check_final(0.61, 0.6)
+
+
+# Whole benches on written run folders
+
+def write_run(folder, results, log="Doing analysis at TEMP = 27\n"):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "results.txt").write_text(results)
+    (folder / "run.log").write_text(log)
+    return folder
+
+
+def frame_folder(tmp_path, taus):
+    """A frame run whose four events settle with the given time constants."""
+    time = numpy.linspace(0, 12e-6, 120001)
+    levels = [0.6, 0.1, 1.05, 0.6]
+    value = numpy.zeros_like(time)
+    previous = 0.0
+    results = "reference 0.11 0.003\n"
+    for k, (level, tau) in enumerate(zip(levels, taus)):
+        start = 3e-6 * k
+        part = time >= start
+        value[part] = level - (level - previous) * numpy.exp(-(time[part] - start) / tau)
+        previous = level
+        results += f"event {start} {start + 3e-6} {level}\n"
+    for level in (0.6, 0.1, 1.05):
+        results += f"final {level} {level}\n"
+    folder = write_run(tmp_path / "frame", results)
+    numpy.savetxt(folder / "frame.txt", numpy.column_stack([time, value]))
+    return folder
+
+
+@pytest.mark.parametrize("taus, slowest", [((50e-9, 200e-9, 50e-9, 50e-9), 1), ((50e-9, 50e-9, 50e-9, 200e-9), 3)])
+def test_frame_takes_the_slowest_event(tmp_path, capsys, taus, slowest):
+    frame_bench(frame_folder(tmp_path, taus))
+    printed = capsys.readouterr().out
+    figure = float(printed.split("settle_max_us = ")[1])
+    step = [0.6, 0.5, 0.95, 0.45][slowest]
+    assert figure == pytest.approx(200e-3 * numpy.log(step / settling.BAND_V), rel=0.02)
+
+
+def range_folder(tmp_path, gains, reference=0.11, log="Doing analysis\n"):
+    inputs = numpy.linspace(0.1, 1.05, len(gains))
+    frequency = numpy.logspace(0, 9, 361)
+    results = ""
+    folder = tmp_path / "range"
+    for k, (vin, gain) in enumerate(zip(inputs, gains)):
+        results += f"point {vin} 0.6 0.35 1.2 {reference} 0.003\n"
+        voltage, current = synthetic_runs(frequency, gain / (1 + 1j * frequency / 1e4), 1e3, 1e6)
+        folder.mkdir(parents=True, exist_ok=True)
+        numpy.savetxt(folder / f"range_voltage_{k}", voltage)
+        numpy.savetxt(folder / f"range_current_{k}", current)
+    write_run(folder, results, log)
+    return folder
+
+
+@pytest.mark.parametrize("gains, least", [([300] + [1000] * 19, 300), ([1000] * 19 + [300], 300)])
+def test_range_takes_the_least_gain(tmp_path, capsys, gains, least):
+    range_bench(range_folder(tmp_path, gains))
+    printed = capsys.readouterr().out
+    figure = float(printed.split("gain_min_db = ")[1].split()[0])
+    assert figure == pytest.approx(20 * numpy.log10(least * 1e6 / (1e6 + 1e3)), abs=0.01)
+
+
+def test_range_refuses_a_broken_operating_point(tmp_path, capsys):
+    with pytest.raises(BenchError):
+        range_bench(range_folder(tmp_path, [1000] * 20, log="Warning: Transient op finished successfully\n"))
+    assert "gain_min_db" not in capsys.readouterr().out
+
+
+def test_range_refuses_a_stalled_reference(tmp_path, capsys):
+    with pytest.raises(BenchError):
+        range_bench(range_folder(tmp_path, [1000] * 20, reference=0.004))
+    assert "gain_min_db" not in capsys.readouterr().out
+
+
+def test_range_refuses_a_sweep_short_of_the_top(tmp_path):
+    folder = range_folder(tmp_path, [1000] * 20)
+    lines = (folder / "results.txt").read_text().splitlines()[:-1]
+    (folder / "results.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError):
+        range_bench(folder)
+
+
+# Missing and garbled output
+
+def test_missing_results(tmp_path):
+    with pytest.raises(BenchError):
+        read_results(tmp_path)
+
+
+def test_garbled_results(tmp_path):
+    (tmp_path / "results.txt").write_text("reference 0.11 nan\n")
+    with pytest.raises(BenchError):
+        read_results(tmp_path)
+    (tmp_path / "results.txt").write_text("reference 0.1l 0.003\n")
+    with pytest.raises(BenchError):
+        read_results(tmp_path)
+
+
+def test_missing_probe_run(tmp_path):
+    write_run(tmp_path / "loop", "reference 0.11 0.003\ninput 0.6\noutput 0.6\n")
+    with pytest.raises(BenchError):
+        loop_bench(tmp_path / "loop")
+
+
+def test_missing_log(tmp_path):
+    with pytest.raises(BenchError):
+        check_log(tmp_path)
+
+
+def test_reference_check():
+    check_reference([(0.11, 0.003)])
+    with pytest.raises(BenchError):
+        check_reference([(0.11, 0.003), (0.02, 0.003)])
