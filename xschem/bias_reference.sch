@@ -6,7 +6,7 @@ S {}
 E {}
 T {Start-up} -40 -760 0 0 0.4 0.4 {}
 T {Constant-gm core} 310 -760 0 0 0.4 0.4 {}
-T {Pull-ups on en} 1010 -760 0 0 0.4 0.4 {}
+T {Power-down switches} 1010 -760 0 0 0.4 0.4 {}
 T {vg replica} 1360 -760 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -350 -700 0 1 {name=p1 lab=vdd}
 C {devices/iopin.sym} -350 -660 0 1 {name=p2 lab=vss}
@@ -94,6 +94,22 @@ C {devices/lab_pin.sym} 370 -270 0 1 {name=l18 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 370 -170 0 1 {name=l19 sig_type=std_logic lab=vsr}
 C {devices/lab_pin.sym} 450 -220 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {Unit device of the beta multiplier} 310 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 -440 0 0 {name=MSB
+l=0.13u
+w=8u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 720 -470 720 -490 {lab=vbp}
+N 720 -410 720 -390 {lab=vbx}
+N 720 -440 800 -440 {lab=vdd}
+C {devices/lab_pin.sym} 680 -440 0 0 {name=l94 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 720 -490 0 1 {name=l95 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 720 -390 0 1 {name=l96 sig_type=std_logic lab=vbx}
+C {devices/lab_pin.sym} 800 -440 0 1 {name=l97 sig_type=std_logic lab=vdd}
+T {Cuts branch B on pd, so MN2 cannot leak vbp down} 660 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 700 -220 0 0 {name=MN2
 l=1u
 w=32u
@@ -102,11 +118,11 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 720 -250 720 -270 {lab=vbp}
+N 720 -250 720 -270 {lab=vbx}
 N 720 -190 720 -170 {lab=rx}
 N 720 -220 800 -220 {lab=vss}
 C {devices/lab_pin.sym} 680 -220 0 0 {name=l21 sig_type=std_logic lab=vbn}
-C {devices/lab_pin.sym} 720 -270 0 1 {name=l22 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 720 -270 0 1 {name=l22 sig_type=std_logic lab=vbx}
 C {devices/lab_pin.sym} 720 -170 0 1 {name=l23 sig_type=std_logic lab=rx}
 C {devices/lab_pin.sym} 800 -220 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {Eight times MN1, sets 10 uA with R1} 660 -150 0 0 0.2 0.2 {}
@@ -164,14 +180,14 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-N 20 -250 20 -270 {lab=vbp}
+N 20 -250 20 -270 {lab=va}
 N 20 -190 20 -170 {lab=vbn}
 N 20 -220 100 -220 {lab=vss}
 C {devices/lab_pin.sym} -20 -220 0 0 {name=l35 sig_type=std_logic lab=st}
-C {devices/lab_pin.sym} 20 -270 0 1 {name=l36 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l36 sig_type=std_logic lab=va}
 C {devices/lab_pin.sym} 20 -170 0 1 {name=l37 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 100 -220 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {Feeds vbp current into vbn while st is high} -40 -150 0 0 0.2 0.2 {}
+T {Feeds current from va into vbn while st is high} -40 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -660 0 0 {name=MU1
 l=0.13u
 w=1u
@@ -204,6 +220,22 @@ C {devices/lab_pin.sym} 1070 -490 0 1 {name=l44 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1070 -390 0 1 {name=l45 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 1150 -440 0 1 {name=l46 sig_type=std_logic lab=vdd}
 T {Holds vg high in power-down, pair off} 1010 -370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -220 0 0 {name=MPD
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X
+}
+N 1070 -250 1070 -270 {lab=vbn}
+N 1070 -190 1070 -170 {lab=vss}
+N 1070 -220 1150 -220 {lab=vss}
+C {devices/lab_pin.sym} 1030 -220 0 0 {name=l90 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1070 -270 0 1 {name=l91 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 1070 -170 0 1 {name=l92 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1150 -220 0 1 {name=l93 sig_type=std_logic lab=vss}
+T {Holds vbn low on pd, so en = pd = 1 leaves the core off} 1010 -150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -660 0 0 {name=MPR
 l=1u
 w=48u
