@@ -32,7 +32,7 @@ foreach level 0.6 0.1 $top
   alterparam level0=$level
   reset
   op
-  echo "final $&v(out) $level" >> results.txt
+  echo "final $&v(out) $&v(in) $level" >> results.txt
   echo "reference $&v(xdut.xamp.xbias.rx) $&v(xdut.xamp.xbias.vsr)" >> results.txt
 end
 

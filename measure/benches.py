@@ -44,18 +44,22 @@ def range_bench(folder):
         raise BenchError(f"the sweep runs from {inputs.min():.4f} V to {inputs.max():.4f} V, not {BOTTOM_V} V to {top:.4f} V")
     if numpy.diff(numpy.sort(inputs)).max() > STEP_MAX_V + 1e-9:
         raise BenchError(f"the sweep has a step wider than {1000 * STEP_MAX_V:g} mV")
-    gains, margins = [], []
-    print("range: vin (V), s - o1 (V), vdd - s (V), gain (dB), phase margin (deg)")
+    gains, margins, loading = [], [], []
+    print("range: vin (V), s - o1 (V), vdd - s (V), gain (dB), phase margin (deg), voltage injection alone (dB)")
     for k, (vin, s, o1, vdd_point, _, _) in enumerate(points):
-        frequency, ratio = loop.return_ratio(read_table(folder, f"range_voltage_{k}", 6), read_table(folder, f"range_current_{k}", 3))
+        voltage_run = read_table(folder, f"range_voltage_{k}", 6)
+        frequency, ratio = loop.return_ratio(voltage_run, read_table(folder, f"range_current_{k}", 3))
         gain, _, margin = loop.figures(frequency, ratio)
+        alone = loop.voltage_only_gain_db(voltage_run)
         gains.append(gain)
         margins.append(margin)
-        print(f"range: {vin:.4f} {s - o1:.4f} {vdd_point - s:.4f} {gain:.2f} {margin:.2f}")
+        loading.append(alone - gain)
+        print(f"range: {vin:.4f} {s - o1:.4f} {vdd_point - s:.4f} {gain:.2f} {margin:.2f} {alone:.2f}")
     show("gain_min_db", min(gains))
     show("pm_min_deg", min(margins))
     show("s_minus_o1_min_v", min(s - o1 for _, s, o1, _, _, _ in points))
     show("vdd_minus_s_min_v", min(vdd_point - s for _, s, _, vdd_point, _, _ in points))
+    show("probe_loading_max_db", max(loading))
 
 
 def offset_bench(folder):
@@ -86,6 +90,7 @@ def sleep_bench(folder):
 def settled(folder, table, events):
     """Settling time of each (name, start, stop, final, input) event of one transient."""
     time, out = table[:, 0], table[:, 1]
+    show("final_error_max_mv", 1000 * max(abs(final - target) for _, _, _, final, target in events))
     times = {}
     for name, start, stop, final, target in events:
         settling.check_final(final, target)
@@ -117,12 +122,13 @@ def frame_bench(folder):
     check_log(folder)
     values = read_results(folder)
     check_reference(values["reference"])
-    finals = {round(target, 6): final for final, target in values["final"]}
+    # each final line holds the output and the input pin of the enabled operating point, and the source's level
+    finals = {round(level, 6): (final, pin) for final, pin, level in values["final"]}
     events = []
-    for k, (start, stop, target) in enumerate(values["event"]):
-        if round(target, 6) not in finals:
-            raise BenchError(f"no final value was simulated for an input of {target} V")
-        events.append((f"event_{k}", start, stop, finals[round(target, 6)], target))
+    for k, (start, stop, level) in enumerate(values["event"]):
+        if round(level, 6) not in finals:
+            raise BenchError(f"no final value was simulated for an input of {level} V")
+        events.append((f"event_{k}", start, stop, *finals[round(level, 6)]))
     times = settled(folder, read_table(folder, "frame.txt", 2), events)
     for (name, start, _, _, target), seconds in zip(events, times.values()):
         print(f"frame: from {1e6 * start:.2f} us to {target:.4f} V, settled in {1e6 * seconds:.3f} us")

@@ -48,3 +48,10 @@ def figures(frequency, ratio):
     if abs(phase[0]) > 90:
         raise CircuitFailure(f"the loop's phase is {phase[0]:.0f} degrees at {frequency[0]:g} Hz: the feedback is positive")
     return gain, 10 ** log_f, 180 + crossing
+
+
+def voltage_only_gain_db(voltage_run):
+    """The low-frequency gain that the voltage injection alone reports, -v(out)/v(inn), for comparison."""
+    out = voltage_run[0, 1] + 1j * voltage_run[0, 2]
+    inn = voltage_run[0, 4] + 1j * voltage_run[0, 5]
+    return 20 * numpy.log10(abs(out / inn))

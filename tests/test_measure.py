@@ -124,7 +124,7 @@ def frame_folder(tmp_path, taus):
         previous = level
         results += f"event {start} {start + 3e-6} {level}\n"
     for level in (0.6, 0.1, 1.05):
-        results += f"final {level} {level}\n"
+        results += f"final {level} {level} {level}\n"
     folder = write_run(tmp_path / "frame", results)
     numpy.savetxt(folder / "frame.txt", numpy.column_stack([time, value]))
     return folder

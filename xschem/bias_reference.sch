@@ -204,22 +204,22 @@ C {devices/lab_pin.sym} 1070 -710 0 1 {name=l40 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1070 -610 0 1 {name=l41 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 1150 -660 0 1 {name=l42 sig_type=std_logic lab=vdd}
 T {Holds vbp high in power-down, mirrors off} 1010 -590 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -440 0 0 {name=MU2
+C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -440 0 0 {name=MPG
 l=0.13u
 w=1u
 ng=1
 m=1
-model=sg13_lv_pmos
+model=sg13_lv_nmos
 spiceprefix=X
 }
-N 1070 -470 1070 -490 {lab=vdd}
-N 1070 -410 1070 -390 {lab=vg}
-N 1070 -440 1150 -440 {lab=vdd}
-C {devices/lab_pin.sym} 1030 -440 0 0 {name=l43 sig_type=std_logic lab=en}
-C {devices/lab_pin.sym} 1070 -490 0 1 {name=l44 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1070 -390 0 1 {name=l45 sig_type=std_logic lab=vg}
-C {devices/lab_pin.sym} 1150 -440 0 1 {name=l46 sig_type=std_logic lab=vdd}
-T {Holds vg high in power-down, pair off} 1010 -370 0 0 0.2 0.2 {}
+N 1070 -470 1070 -490 {lab=vg}
+N 1070 -410 1070 -390 {lab=vss}
+N 1070 -440 1150 -440 {lab=vss}
+C {devices/lab_pin.sym} 1030 -440 0 0 {name=l43 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1070 -490 0 1 {name=l44 sig_type=std_logic lab=vg}
+C {devices/lab_pin.sym} 1070 -390 0 1 {name=l45 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1150 -440 0 1 {name=l46 sig_type=std_logic lab=vss}
+T {Holds vg low on pd, so the pair drains s into o1} 1010 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1050 -220 0 0 {name=MPD
 l=0.13u
 w=1u
@@ -254,7 +254,7 @@ C {devices/lab_pin.sym} 1500 -660 0 1 {name=l50 sig_type=std_logic lab=vdd}
 T {Three units drive 15 uA into the replica} 1360 -590 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1420 -440 0 0 {name=RS
 w=1u
-l=100u
+l=106u
 model=rppd
 body=vss
 spiceprefix=X
@@ -265,7 +265,7 @@ N 1420 -470 1420 -490 {lab=b}
 N 1420 -410 1420 -390 {lab=a}
 C {devices/lab_pin.sym} 1420 -490 0 1 {name=l51 sig_type=std_logic lab=b}
 C {devices/lab_pin.sym} 1420 -390 0 1 {name=l52 sig_type=std_logic lab=a}
-T {26 kohm at 10 uA lifts b 0.26 V over the replica} 1360 -370 0 0 0.2 0.2 {}
+T {27.6 kohm at 10 uA lifts b 0.28 V over the replica} 1360 -370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -220 0 0 {name=MRN
 l=2u
 w=40u

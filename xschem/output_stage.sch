@@ -12,8 +12,8 @@ C {devices/ipin.sym} -700 -360 0 0 {name=p5 lab=vbp}
 C {devices/ipin.sym} -700 -320 0 0 {name=p6 lab=pd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 350 -220 0 0 {name=M6
 l=1u
-w=70u
-ng=14
+w=60u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
