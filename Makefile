@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/follower.toml
 TYPICAL := tt_1p20V_27C
 
-.PHONY: all netlists test unit signoff frame clean
+.PHONY: all setup netlists test unit signoff frame clean
 
 all: netlists
 
@@ -18,19 +18,23 @@ build/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build -N $*.spice $<
 	test -s $@
 
-# the test command: the measurement code's own tests, then the whole sign-off
-test: unit signoff
+# Python packages of the measurement code and its tests
+setup:
+	python3 -m pip install --quiet --disable-pip-version-check pytest numpy
 
-unit:
+# the test command: the measurement code's own tests, then the whole sign-off
+test: setup unit signoff
+
+unit: setup
 	python3 -m pytest -q tests
 
-signoff: netlists
+signoff: setup netlists
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
 
 # the main job: the frame sequence of the whole buffer at the typical corner
-frame: netlists
+frame: setup netlists
 	signoff sim $(CONFIG) frame --corner $(TYPICAL)
 
 clean:

@@ -1,5 +1,6 @@
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy
@@ -213,3 +214,32 @@ def test_reference_check():
     check_reference([(0.11, 0.003)])
     with pytest.raises(BenchError):
         check_reference([(0.11, 0.003), (0.02, 0.003)])
+
+
+# The command that signoff runs after each deck
+
+def run_measure(bench, folder):
+    return subprocess.run([sys.executable, "-m", "measure", bench, str(folder)], capture_output=True, text=True,
+                          cwd=Path(__file__).parent.parent)
+
+
+def test_command_prints_the_figure(tmp_path):
+    folder = write_run(tmp_path / "offset", "reference 0.11 0.003\ninput 0.6\noutput 0.6012\n")
+    done = run_measure("offset", folder)
+    assert done.returncode == 0
+    assert float(done.stdout.split("offset_mv = ")[1]) == pytest.approx(1.2)
+
+
+def test_command_gives_no_figure_for_a_failed_circuit(tmp_path):
+    folder = write_run(tmp_path / "offset", "reference 0.004 0.003\ninput 0.6\noutput 0.6\n")
+    done = run_measure("offset", folder)
+    assert done.returncode == 0
+    assert "offset_mv" not in done.stdout
+    assert "reference carries no current" in done.stdout
+
+
+def test_command_fails_on_a_run_it_cannot_read(tmp_path):
+    folder = write_run(tmp_path / "offset", "reference 0.11 0.003\ninput 0.6\n")
+    done = run_measure("offset", folder)
+    assert done.returncode == 1
+    assert "offset_mv" not in done.stdout
