@@ -183,3 +183,63 @@ C {devices/lab_pin.sym} 1070 -270 0 1 {name=l38 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1070 -170 0 1 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1150 -220 0 1 {name=l40 sig_type=std_logic lab=vss}
 T {Dummy at the far end of the mirror row} 1010 -150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -660 0 0 {name=MD5
+l=1u
+w=16u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 20 -690 20 -710 {lab=vdd}
+N 20 -630 20 -610 {lab=vdd}
+N 20 -660 100 -660 {lab=vdd}
+C {devices/lab_pin.sym} -20 -660 0 0 {name=l41 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -710 0 1 {name=l42 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 -610 0 1 {name=l43 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 100 -660 0 1 {name=l44 sig_type=std_logic lab=vdd}
+T {Dummy finger at the tail's left end, in its diffusion} -40 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1050 -660 0 0 {name=MD6
+l=1u
+w=16u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X
+}
+N 1070 -690 1070 -710 {lab=vdd}
+N 1070 -630 1070 -610 {lab=vdd}
+N 1070 -660 1150 -660 {lab=vdd}
+C {devices/lab_pin.sym} 1030 -660 0 0 {name=l45 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1070 -710 0 1 {name=l46 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1070 -610 0 1 {name=l47 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1150 -660 0 1 {name=l48 sig_type=std_logic lab=vdd}
+T {Dummy finger at the tail's right end} 1010 -590 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 20 0 0 0 {name=RD1
+w=1u
+l=9.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 20 -30 20 -50 {lab=vss}
+N 20 30 20 50 {lab=vss}
+C {devices/lab_pin.sym} 20 -50 0 1 {name=l49 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 20 50 0 1 {name=l50 sig_type=std_logic lab=vss}
+T {Dummy segment at the resistor row's left end} -40 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1070 0 0 0 {name=RD2
+w=1u
+l=9.5u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+N 1070 -30 1070 -50 {lab=vss}
+N 1070 30 1070 50 {lab=vss}
+C {devices/lab_pin.sym} 1070 -50 0 1 {name=l51 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1070 50 0 1 {name=l52 sig_type=std_logic lab=vss}
+T {Dummy segment at the resistor row's right end} 1010 70 0 0 0.2 0.2 {}
