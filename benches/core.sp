@@ -1,0 +1,53 @@
+* Offset of the input core alone: its output current imbalance at equal wells, referred to the well
+
+.param vin=0.6
+.param split=0
+
+* Bias as the closed-loop follower sets it at 0.6 V input and tt_1p20V_27C: vbp and vg from the
+* reference, and o1 where the output stage holds it (the driver's gate). The three values are the
+* follower's operating point on the schematic netlists.
+.param vbp_level=0.7801
+.param vg_level=0.3245
+.param o1_level=0.3261
+
+* supply and bias
+Vdd vdd 0 {vdd}
+Vbp vbp_source 0 {vbp_level}
+Rbp vbp_source vbp 1k
+Vg vg_source 0 {vg_level}
+Rg vg_source vg 1k
+Vo1 o1 0 {o1_level}
+
+* both wells at vin, split by the differential step that measures the bulk transconductance
+Vinp inp_source 0 {vin + split / 2}
+Rinp inp_source inp 1k
+Vinn inn_source 0 {vin - split / 2}
+Rinn inn_source inn 1k
+
+xcore vdd 0 inp inn vg vbp o1 input_core
+
+.control
+op
+alterparam split=1m
+reset
+op
+
+* both operating points are read from their own plots, since a new analysis hides the last one's
+let imbalance = -op1.vo1#branch
+let tail = -op1.vdd#branch
+let gmb = (-op2.vo1#branch - imbalance) / 1e-3
+
+* A failed operating point gives no figure: the tail must carry its 40 uA and the pair must steer it.
+if tail < 20u or tail > 80u or gmb < 10u
+  echo "core: no figure, tail $&tail A, bulk transconductance $&gmb S"
+else
+  let offset = -imbalance / gmb * 1000
+  let tail_ua = tail * 1e6
+  let gmb_us = gmb * 1e6
+  echo "tail_ua = $&tail_ua"
+  echo "gmb_us = $&gmb_us"
+  echo "offset_mv = $&offset"
+end
+.endc
+
+.end
