@@ -6,11 +6,14 @@ xcore vdd vss inp inn vg vbp o1 input_core
 xout vdd vss o1 out vbp pd output_stage
 
 * input wells
-* Each pair device sits in four n-well islands of about 200 um2 and 78 um of edge. At 0.07 fF/um2
-* and 0.47 fF/um (the kit's deep n-well junction at zero bias, the nearest figure that the kit gives),
-* that is 0.2 pF a device, plus about 20 fF of wire to the pin or to out.
-xwell_inp inp vss cparasitic c=220f
-xwell_inn inn vss cparasitic c=220f
+* Magic extracts no n-well to substrate capacitance on this kit, so each input well keeps its
+* junction here. Each pair device is drawn as four n-well islands of 4.7 x 33.35 um, 626.98 um2 and
+* 304.4 um of edge in all. The kit's n-well to substrate junction (ddnwpsub in the kit's diode
+* models, zero bias) gives 0.07013 fF/um2 of area, 0.4713 fF/um of edge and 14.4 um x 0.3898 fF/um
+* for the corners of each island: 43.97 + 143.46 + 22.45 = 209.9 fF a device. Zero bias is the
+* largest value over the input range. About 20 fF of wire to the pin or to out comes on top.
+xwell_inp inp vss cparasitic c=230f
+xwell_inn inn vss cparasitic c=230f
 
 * wires between the leaves
 * vbp runs from the reference to the tail and across the whole output load, about 300 um of Metal2
