@@ -1,16 +1,34 @@
-# Build the leaf netlists from their xschem schematics, then test and sign off.
+# Build the leaf netlists from their xschem schematics and the core's layout, then test and sign off.
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 LEAVES := bias_reference input_core output_stage
 NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/follower.toml
+CORE_CONFIG := signoff/input_core.toml
 TYPICAL := tt_1p20V_27C
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists test unit signoff frame clean
+.PHONY: all setup netlists layout rules test unit signoff frame picture clean
 
-all: netlists
+all: netlists layout
 
 netlists: $(NETLISTS)
+
+# the drawn input core, then our own measure of LU.b and the wide-metal spacing rules
+layout: build/input_core.gds rules
+
+build/input_core.gds: layout/input_core.tcl
+	mkdir -p build
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -s $@
+
+rules: setup build/input_core.gds
+	python3 layout/rules.py build/input_core.gds
+
+# picture of the drawn core for the design notes
+picture: setup build/input_core.gds
+	python3 layout/picture.py build/input_core.gds doc/input_core.png
 
 # xschem wants a settings folder in HOME, which CI starts without
 build/%.spice: xschem/%.sch
@@ -20,21 +38,22 @@ build/%.spice: xschem/%.sch
 
 # Python packages of the measurement code and its tests
 setup:
-	python3 -m pip install --quiet --disable-pip-version-check pytest numpy
+	python3 -m pip install --quiet --disable-pip-version-check pytest numpy klayout
 
-# the test command: the measurement code's own tests, then the whole sign-off
-test: setup unit signoff
+# the test command: the measurement code's own tests, then the whole sign-off of both configurations
+test: setup unit layout signoff
 
 unit: setup
 	python3 -m pytest -q tests
 
-signoff: setup netlists
+signoff: setup netlists layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 # the main job: the frame sequence of the whole buffer at the typical corner
-frame: setup netlists
+frame: setup netlists build/input_core.gds
 	signoff sim $(CONFIG) frame --corner $(TYPICAL)
 
 clean:
