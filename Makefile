@@ -49,8 +49,7 @@ unit: setup
 signoff: setup netlists layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
-	signoff run $(CORE_CONFIG)
+	status=0; signoff run $(CONFIG) || status=1; signoff run $(CORE_CONFIG) || status=1; exit $$status
 
 # the main job: the frame sequence of the whole buffer at the typical corner
 frame: setup netlists build/input_core.gds
