@@ -28,8 +28,9 @@ foreach level 0.1 0.6 $top
   alterparam vin=$level
   reset
   op
-  let gm = @n.xdut.xamp.xcore.xm1.nsg13_lv_pmos[gm]
-  let gmb = @n.xdut.xamp.xcore.xm1.nsg13_lv_pmos[gmb]
-  echo "point $level $&gm $&gmb $&v(xdut.xamp.xbias.rx) $&v(xdut.xamp.xbias.vsr)" >> results.txt
+  * every transistor's gm and gmb, since the extracted core numbers its devices
+  set showfile = show_$level
+  show n : gm gmb > $showfile
+  echo "point $level $&v(xdut.xamp.xbias.rx) $&v(xdut.xamp.xbias.vsr)" >> results.txt
 end
 .endc

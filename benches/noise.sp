@@ -25,10 +25,7 @@ echo "reference $&v(xdut.xamp.xbias.rx) $&v(xdut.xamp.xbias.vsr)" > results.txt
 noise v(out) vin dec 10 10k 1meg 1
 setplot noise1
 
-* spectra at the output of the devices that matter, in the order of noise_devices.txt
-echo "M1 M2 M3 M4 R3 R4 MT MRP MNS M6 M7 RZ Rin" > noise_devices.txt
-wrdata noise.txt inoise_spectrum onoise_spectrum onoise_n.xdut.xamp.xcore.xm1.nsg13_lv_pmos onoise_n.xdut.xamp.xcore.xm2.nsg13_lv_pmos
-+ onoise_n.xdut.xamp.xcore.xm3.nsg13_lv_nmos onoise_n.xdut.xamp.xcore.xm4.nsg13_lv_nmos onoise_n.xdut.xamp.xcore.xr3.nr1 onoise_n.xdut.xamp.xcore.xr4.nr1
-+ onoise_n.xdut.xamp.xcore.xmt.nsg13_lv_pmos onoise_n.xdut.xamp.xbias.xmrp.nsg13_lv_pmos onoise_n.xdut.xamp.xbias.xmns.nsg13_lv_nmos
-+ onoise_n.xdut.xamp.xout.xm6.nsg13_lv_nmos onoise_n.xdut.xamp.xout.xm7.nsg13_lv_pmos onoise_n.xdut.xamp.xout.xrz.nr1 onoise_rin
+* every vector of the noise run, with its name, since the extracted core numbers its devices
+set filetype=ascii
+write noise.raw
 .endc

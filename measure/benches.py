@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy
 
-from . import loop, settling
+from . import devices, loop, settling
 from .runs import BenchError, check_log, check_reference, read_results, read_table, single
 
 # The specification's input range, from its bottom to VDD less this
@@ -139,21 +139,21 @@ def noise_bench(folder):
     check_log(folder)
     values = read_results(folder)
     check_reference(values["reference"])
-    names_path = Path(folder) / "noise_devices.txt"
-    if not names_path.exists():
-        raise BenchError(f"{names_path} is missing")
-    names = names_path.read_text().split()
-    table = read_table(folder, "noise.txt", 2 * (2 + len(names)))
-    rows = numpy.nonzero(numpy.isclose(table[:, 0], NOISE_FREQUENCY_HZ, rtol=1e-6))[0]
+    names, table = devices.read_raw(Path(folder) / "noise.raw")
+    for needed in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if needed not in names:
+            raise BenchError(f"the noise run has no vector {needed}")
+    rows = numpy.nonzero(numpy.isclose(table[:, names.index("frequency")], NOISE_FREQUENCY_HZ, rtol=1e-6))[0]
     if len(rows) != 1:
         raise BenchError(f"the noise run has no single point at {NOISE_FREQUENCY_HZ:g} Hz")
     row = table[rows[0]]
-    densities = row[5::2]
-    total = row[3] ** 2
-    show("vn_nv", 1e9 * row[1])
+    total = row[names.index("onoise_spectrum")] ** 2
+    power = devices.noise_by_device(names, row, devices.core_roles(folder))
+    show("vn_nv", 1e9 * row[names.index("inoise_spectrum")])
     print(f"noise: share of the output noise power at {NOISE_FREQUENCY_HZ:g} Hz, by device")
-    for density, name in sorted(zip(densities, names), reverse=True):
-        print(f"noise: {name} {100 * density ** 2 / total:.1f} %")
+    for name, part in sorted(power.items(), key=lambda item: -item[1]):
+        if part >= 1e-3 * total:
+            print(f"noise: {name} {100 * part / total:.1f} %")
 
 
 def input_current_bench(folder):
@@ -169,9 +169,17 @@ def bulk_factor_bench(folder):
     points = values.get("point", [])
     if len(points) != 3:
         raise BenchError(f"results.txt has {len(points)} points, not 3")
-    check_reference([(rx, vsr) for _, _, _, rx, vsr in points])
+    check_reference([(rx, vsr) for _, rx, vsr in points])
+    roles = devices.core_roles(folder)
+    shows = {float(path.name[len("show_"):]): path for path in Path(folder).glob("show_*")}
     ratios = []
-    for vin, gm, gmb, _, _ in points:
+    for vin, _, _ in points:
+        path = next((path for level, path in shows.items() if abs(level - vin) < 1e-9), None)
+        if path is None:
+            raise BenchError(f"no show file for the point at {vin} V")
+        shown = devices.read_show(path)
+        gm = devices.role_sum(shown, roles, "M1", "sg13_lv_pmos", "gm")
+        gmb = devices.role_sum(shown, roles, "M1", "sg13_lv_pmos", "gmb")
         if gm <= 0:
             raise BenchError(f"the pair device has gm = {gm:g} at {vin} V")
         ratios.append(gmb / gm)

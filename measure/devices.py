@@ -1,0 +1,179 @@
+"""Devices of the input core by their role, in its schematic or its extracted netlist.
+
+Magic numbers the extracted devices (X0, X1, ...), so a bench can't name M1 in its deck. It saves
+every device's figures instead, and we find each role from the nets that a device joins.
+"""
+
+from pathlib import Path
+
+import numpy
+
+from .runs import BenchError
+
+MODELS = {"sg13_lv_pmos", "sg13_lv_nmos", "rppd"}
+
+
+def core_instances(folder):
+    """[(instance, model, nets)] of the input core in the run's cells.spice."""
+    path = Path(folder) / "cells.spice"
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    instances, inside = [], False
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "input_core"
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x"):
+            model = next((k for k, word in enumerate(words) if word in MODELS), None)
+            if model is None:
+                raise BenchError(f"{path}: {words[0]} of the input core is no device that we know")
+            instances.append((words[0], words[model], words[1:model]))
+    if not instances:
+        raise BenchError(f"{path} holds no input_core with devices")
+    return instances
+
+
+def core_roles(folder):
+    """{instance: role} for every device of the input core; dummies are 'dummy'."""
+    roles, chained = {}, []
+    for name, model, nets in core_instances(folder):
+        if len(set(nets)) == 1:
+            roles[name] = "dummy"
+        elif model == "sg13_lv_pmos" and nets[3] == "inp":
+            roles[name] = "M1"
+        elif model == "sg13_lv_pmos" and nets[3] == "inn":
+            roles[name] = "M2"
+        elif model == "sg13_lv_pmos" and nets[1] == "vbp":
+            roles[name] = "MT"
+        elif model == "sg13_lv_nmos" and "r3" in (nets[0], nets[2]):
+            roles[name] = "M3"
+        elif model == "sg13_lv_nmos" and "r4" in (nets[0], nets[2]):
+            roles[name] = "M4"
+        elif model == "rppd" and "r3" in nets[:2]:
+            roles[name] = "R3"
+        elif model == "rppd" and "r4" in nets[:2]:
+            roles[name] = "R4"
+        elif model == "rppd" and "vss" in nets[:2]:
+            chained.append((name, [net for net in nets[:2] if net != "vss"]))
+        else:
+            raise BenchError(f"device {name} of the input core ({model} on {' '.join(nets)}) has no role")
+
+    # a resistor's second segment takes the role of the segment that it joins
+    for name, inner in chained:
+        partners = {roles[other] for other, model, nets in core_instances(folder)
+                    if other in roles and model == "rppd" and inner and inner[0] in nets[:2]}
+        if len(partners) != 1:
+            raise BenchError(f"resistor {name} of the input core joins no single resistor")
+        roles[name] = partners.pop()
+    return roles
+
+
+def read_raw(path):
+    """Names and values (points x vectors) of an ASCII raw file that holds one real plot."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    lines = path.read_text(errors="replace").splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        points = int(next(line for line in lines if line.startswith("No. Points:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        values_at = lines.index("Values:") + 1
+        names = [lines[start + k].split()[1] for k in range(count)]
+        numbers = " ".join(lines[values_at:]).split()
+        table = numpy.array(numbers, dtype=float).reshape(points, count + 1)[:, 1:]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BenchError(f"{path} is no ASCII raw file of one real plot ({error})") from None
+    if not numpy.all(numpy.isfinite(table)):
+        raise BenchError(f"{path} holds a value that is not finite")
+    return names, table
+
+
+def noise_by_device(names, row, roles):
+    """{device: output noise power} from the per-device vectors of one frequency of a noise run."""
+    sources = [name for name in names if name.startswith("onoise_") and name not in ("onoise_spectrum", "onoise_total")]
+    # ngspice gives each device a total and its parts, which carry the total's name and a suffix
+    totals = [name for name in sources if not any(name.startswith(other + "_") for other in sources if other != name)]
+    power = {}
+    for name in totals:
+        path = name[len("onoise_"):]
+        # a device's name starts with its kind, such as n. for a compact model or r. for a resistor
+        path = path[2:] if path[1:2] == "." else path
+        parts = path.split(".")
+        if "xcore" in parts[:-2]:
+            instance = parts[parts.index("xcore") + 1]
+            if instance not in roles:
+                raise BenchError(f"noise source {name} is in no device of the input core")
+            device = roles[instance]
+        elif "xcore" in parts:
+            # an element of the extracted core itself, such as the tie of a floating wire
+            device = "core wiring"
+        elif len(parts) == 1:
+            device = parts[0].capitalize()
+        else:
+            instance = parts[-2]
+            device = (instance[1:] if instance.startswith("x") else instance).upper()
+        power[device] = power.get(device, 0.0) + row[names.index(name)] ** 2
+    return power
+
+
+def read_show(path):
+    """{device: {parameter: value}} from the output of ngspice's show command."""
+    path = Path(path)
+    if not path.exists():
+        raise BenchError(f"{path} is missing")
+    found, columns = {}, []
+    for line in path.read_text(errors="replace").splitlines():
+        words = line.split()
+        if not words:
+            continue
+        if words[0] == "device":
+            columns = words[1:]
+            for column in columns:
+                found.setdefault(column, {})
+        elif columns and words[0] in ("gm", "gmb"):
+            if len(words) != len(columns) + 1:
+                raise BenchError(f"{path}: the line {line.strip()!r} does not fit its devices")
+            for column, word in zip(columns, words[1:]):
+                # show prints question marks where a device has no such parameter, as a resistor
+                if set(word) == {"?"}:
+                    continue
+                try:
+                    found[column][words[0]] = float(word)
+                except ValueError:
+                    raise BenchError(f"{path}: the line {line.strip()!r} holds no numbers") from None
+    if not found:
+        raise BenchError(f"{path} lists no device")
+    return found
+
+
+def role_sum(shown, roles, role, model, parameter):
+    """Sum of a parameter over a role's devices, whose names show may cut short."""
+    width = max(len(name) for name in shown)
+    full = {instance: f"n.xdut.xamp.xcore.{instance}.n{model}" for instance in roles}
+    total, matched = 0.0, 0
+    for name, values in shown.items():
+        owners = [instance for instance, long in full.items()
+                  if long.startswith(name) and (len(name) == len(long) or len(name) == width)]
+        mine = [instance for instance in owners if roles[instance] == role]
+        if mine and len(owners) > 1:
+            raise BenchError(f"the device name {name} that show prints fits {len(owners)} devices of the core")
+        if mine:
+            if parameter not in values:
+                raise BenchError(f"show gives no {parameter} for {name}")
+            total += values[parameter]
+            matched += 1
+    expected = sum(1 for value in roles.values() if value == role)
+    if matched != expected:
+        raise BenchError(f"show lists {matched} of the {expected} devices of {role}")
+    return total

@@ -1,0 +1,86 @@
+"""Tests of the roles of the input core's devices and of the files that name them."""
+
+import shutil
+from pathlib import Path
+
+import pytest
+
+from measure import devices
+from measure.runs import BenchError
+
+CASES = Path(__file__).parent / "cases" / "devices"
+
+
+def test_roles_of_extracted_core():
+    roles = devices.core_roles(CASES / "extracted")
+    assert roles == {
+        "x0": "M2", "x1": "M1", "x2": "M1", "x3": "dummy", "x4": "M4", "x5": "M3", "x6": "MT",
+        "x7": "R3", "x8": "R3", "x9": "R4", "x10": "R4", "x11": "dummy",
+    }
+
+
+def test_roles_of_schematic_core():
+    roles = devices.core_roles(CASES / "schematic")
+    assert roles == {
+        "xmt": "MT", "xm1": "M1", "xm2": "M2", "xm3": "M3", "xm4": "M4", "xr3": "R3", "xr4": "R4",
+        "xmd1": "dummy", "xmd2": "dummy",
+    }
+
+
+def test_missing_netlist_fails(tmp_path):
+    with pytest.raises(BenchError):
+        devices.core_roles(tmp_path)
+
+
+def test_device_without_role_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text(".subckt input_core vdd vss inp inn vg vbp o1\nX0 a b c d sg13_lv_nmos w=1u l=1u\n.ends\n")
+    with pytest.raises(BenchError):
+        devices.core_roles(tmp_path)
+
+
+def test_pair_sums_from_show():
+    roles = devices.core_roles(CASES / "extracted")
+    shown = devices.read_show(CASES / "show.txt")
+    assert devices.role_sum(shown, roles, "M1", "sg13_lv_pmos", "gm") == pytest.approx(4e-4)
+    assert devices.role_sum(shown, roles, "M1", "sg13_lv_pmos", "gmb") == pytest.approx(9e-5)
+    assert devices.role_sum(shown, roles, "M2", "sg13_lv_pmos", "gm") == pytest.approx(5e-4)
+
+
+def test_name_cut_too_short_fails(tmp_path):
+    path = tmp_path / "show"
+    path.write_text("     device n.xdut.xamp.xcore.x\n         gm  1e-4\n        gmb  2e-5\n")
+    roles = devices.core_roles(CASES / "extracted")
+    with pytest.raises(BenchError):
+        devices.role_sum(devices.read_show(path), roles, "M1", "sg13_lv_pmos", "gm")
+
+
+def test_show_missing_a_device_fails(tmp_path):
+    path = tmp_path / "show"
+    shutil.copy(CASES / "show.txt", path)
+    path.write_text(path.read_text().replace("n.xdut.xamp.xcore.x2.", "n.xdut.xamp.xbias.xm9."))
+    roles = devices.core_roles(CASES / "extracted")
+    with pytest.raises(BenchError):
+        devices.role_sum(devices.read_show(path), roles, "M1", "sg13_lv_pmos", "gm")
+
+
+@pytest.mark.parametrize("name", ["show_garbled.txt", "absent.txt"])
+def test_bad_show_fails(name):
+    with pytest.raises(BenchError):
+        devices.read_show(CASES / name)
+
+
+def test_noise_by_device():
+    names, table = devices.read_raw(CASES / "noise.raw")
+    assert table.shape == (2, 8)
+    power = devices.noise_by_device(names, table[1], devices.core_roles(CASES / "extracted"))
+    assert power == pytest.approx({"M1": 13e-12, "M6": 1e-12, "Rin": 1e-12})
+
+
+def test_garbled_raw_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    lines = (CASES / "noise.raw").read_text().splitlines()
+    path.write_text("\n".join(lines[:-3]) + "\n")
+    with pytest.raises(BenchError):
+        devices.read_raw(path)
+    with pytest.raises(BenchError):
+        devices.read_raw(tmp_path / "absent.raw")
