@@ -59,7 +59,8 @@ proc ring {nf l} {expr {$nf / 2.0 * ($l + 0.38) + 0.51}}
 # Pair row
 # Each pair device is four units of two 31.25/1 um fingers, each unit in its own n-well island
 # whose guard ring ties it to inp (A, M1) or inn (B, M2), in the order ABBA ABBA. A vdd dummy
-# closes each end of the row.
+# closes each end of the row. The two fingers share their drain, so that the drain junction that
+# loads o1 and m (and M2's, whose well is out) is half of what two outer drains would give.
 
 set pitch 6.7
 set order {A B B A A B B A}
@@ -77,11 +78,8 @@ for {set i 0} {$i < 8} {incr i} {
     set unit [lindex $order $i]
     place sg13_lv_pmos pair$i $x 0 w 31.25 l 1 nf 2 guard 1 viagl 100
     foreach k {0 1} {via v2 [expr {$x + [gate 2 1 $k]}] $y_vg}
-    via v2 $x $y_s
-    foreach k {0 2} {
-        set drain [expr {$x + [strip 2 1 $k]}]
-        if {$unit eq "A"} {via v2 $drain $y_o1} else {via v2 $drain $y_m}
-    }
+    foreach k {0 2} {via v2 [expr {$x + [strip 2 1 $k]}] $y_s}
+    if {$unit eq "A"} {via v2 $x $y_o1} else {via v2 $x $y_m}
 
     # well tie: a metal2 stub from the ring's left side down to its own well bus
     set xw [expr {$x - [ring 2 1]}]
@@ -135,7 +133,8 @@ foreach x [list -$pitch 0 $pitch] {strap $x [list $y_s $y_tail_s]}
 
 # Mirror row
 # M3 (A, diode) and M4 (B) are two units each of two 20/2 um fingers, ABBA, with a vss dummy at
-# each end. The gate bus, M3's drains and M2's drain bus in the pair row form node m.
+# each end. Each unit's drain is its middle strip. The gate bus, M3's drains and M2's drain bus in
+# the pair row form node m.
 
 set y_mirror -33.0
 set mpitch 7.0
@@ -152,10 +151,10 @@ for {set i 0} {$i < 4} {incr i} {
     place sg13_lv_nmos mirror$i $x $y_mirror w 20 l 2 nf 2 guard 1
     foreach k {0 1} {via v2 [expr {$x + [gate 2 2 $k]}] $mirrorpad}
     foreach k {0 2} {
-        set drain [expr {$x + [strip 2 2 $k]}]
-        if {$unit eq "A"} {via v2 $drain $y_mm} else {via v2 $drain $y_mo1}
+        set source [expr {$x + [strip 2 2 $k]}]
+        if {$unit eq "A"} {via v2 $source $y_r3} else {via v2 $source $y_r4}
     }
-    if {$unit eq "A"} {via v2 $x $y_r3} else {via v2 $x $y_r4}
+    if {$unit eq "A"} {via v2 $x $y_mm} else {via v2 $x $y_mo1}
 }
 bus $mirrorpad -$mspan $mspan 0.4
 foreach y [list $y_mm $y_mo1 $y_r3 $y_r4] {bus $y -$mspan $mspan}

@@ -10,18 +10,16 @@ xout vdd vss o1 out vbp pd output_stage
 * junction here. Each pair device is drawn as four n-well islands of 4.7 x 33.35 um, 626.98 um2 and
 * 304.4 um of edge in all. The kit's n-well to substrate junction (ddnwpsub in the kit's diode
 * models, zero bias) gives 0.07013 fF/um2 of area, 0.4713 fF/um of edge and 14.4 um x 0.3898 fF/um
-* for the corners of each island: 43.97 + 143.46 + 22.45 = 209.9 fF a device. Zero bias is the
-* largest value over the input range. About 20 fF of wire to the pin or to out comes on top.
-xwell_inp inp vss cparasitic c=230f
-xwell_inn inn vss cparasitic c=230f
+* for the corners of each island: 43.97 + 143.46 + 22.45 = 209.9 fF a device. Zero bias gives the
+* largest value over the input range.
+xwell_inp inp vss cparasitic c=210f
+xwell_inn inn vss cparasitic c=210f
 
 * wires between the leaves
-* vbp runs from the reference to the tail and across the whole output load, about 300 um of Metal2
+* The core's wiring on vg and o1 comes from its extraction, which has no part of their runs to the
+* other leaves. vbp runs from the reference to the tail and across the whole output load, about
+* 300 um of Metal2.
 xwire_vbp vbp vss cparasitic c=50f
-* vg runs from the replica to the pair gates, about 150 um
-xwire_vg vg vss cparasitic c=30f
-* o1 joins the mirror, the driver gate and the nulling resistor, about 150 um
-xwire_o1 o1 vss cparasitic c=30f
 * out runs from the driver and load to the pin and back to the inn well, about 200 um of wide Metal3
 xwire_out out vss cparasitic c=40f
 .ends
