@@ -4,8 +4,8 @@
 .param split=0
 
 * Bias as the closed-loop follower sets it at 0.6 V input and tt_1p20V_27C: vbp and vg from the
-* reference, and o1 where the output stage holds it (the driver's gate). The three values are the
-* follower's operating point on the schematic netlists.
+* reference, and o1 where the output stage holds it (the driver's gate). The three values are read
+* from the follower's operating point with this core extracted; the row runs at that corner only.
 .param vbp_level=0.7801
 .param vg_level=0.3245
 .param o1_level=0.3261
