@@ -1,5 +1,4 @@
-# Input core of the follower: bulk-driven pair, tail, degenerated mirror, dummies and guard ring.
-# Run by make layout in Magic's batch mode; writes build/input_core.mag and build/input_core.gds.
+# Input core of the follower, drawn with the kit's device generators into build/input_core.gds
 
 # The generators name their cells with random suffixes, so fix the seed for repeatable output
 random seed 1
@@ -242,7 +241,7 @@ foreach side {-1 1} {strap [expr {$side * 2.5 * $mpitch}] [list $y_r4 $y_vss]}
 
 # Ports, labelled on metal in the top cell
 set ports [list \
-    vdd m3 [list 0 $y_vdd] \
+    vdd m3 [list -20.0 $y_vdd] \
     vss m3 [list 0 $y_vss] \
     inp m3 [list 0 $y_inp] \
     inn m3 [list 0 $y_inn] \
@@ -258,8 +257,6 @@ foreach {name layer point} $ports {
     port make $index
     incr index
 }
-
-select top cell
 
 gds write input_core.gds
 quit -noprompt
