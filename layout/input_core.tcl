@@ -175,7 +175,9 @@ strap 13.0 [list $y_o1 $y_mo1]
 # Resistor row
 # R3 and R4 are each two 1 x 9.5 um rppd segments in series, placed ABBA between two vss dummies:
 # columns 0 to 5 are dummy, R3, R4, R4, R3, dummy. Segment tops: R3 and R4 at r3 and r4, the
-# others at vss; bottoms joined in pairs.
+# others at vss; bottoms joined in pairs. The second pair of heads adds 70 ohm (1.4 %) to each
+# resistor. Shorter segments would cancel it, but LVS holds the summed length to the schematic's
+# 19 um within 1 %.
 
 set y_res -52.0
 set head [expr {9.5 / 2.0 + 0.28}]
