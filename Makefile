@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/follower.toml
 TYPICAL := tt_1p20V_27C
 
-.PHONY: all setup netlists test unit signoff frame clean
+.PHONY: all setup netlists test unit signoff frame characterise clean
 
 all: netlists
 
@@ -36,6 +36,10 @@ signoff: setup netlists
 # the main job: the frame sequence of the whole buffer at the typical corner
 frame: setup netlists
 	signoff sim $(CONFIG) frame --corner $(TYPICAL)
+
+# device table for sizing: single-device sweeps at the specification's corners
+characterise: setup
+	python3 characterise/characterise.py
 
 clean:
 	rm -rf build

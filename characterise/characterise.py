@@ -1,0 +1,152 @@
+"""Tabulate gm/gds, gm/ID and VDS,sat of the candidate devices at the specification's corners."""
+
+import os
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "ihp-sg13g2/libs.tech/ngspice/models"
+OSDI = MODELS.parent / "osdi"
+LIMITS = ROOT / "signoff/follower.limits.toml"
+WORK = ROOT / "build/characterise"
+TABLE = Path(__file__).resolve().parent / "devices.txt"
+
+DEVICES = {
+    "sg13_lv_nmos": ("nsg13_lv_nmos", 1),
+    "sg13_hv_nmos": ("nsg13_hv_nmos", 1),
+    "sg13_lv_pmos": ("nsg13_lv_pmos", -1),
+}
+LENGTHS_UM = [0.5, 1, 2, 4, 8]
+SQUARES = 10
+DRAIN_V = [0.1, 0.15, 0.2, 0.3, 0.45, 0.6]
+# drain current per square (ID / (W/L)): pair 0.08, PMOS current units 0.31, mirror 0.5, driver 2 uA
+DENSITIES_UA = [0.1, 0.3, 1, 3]
+GATE_STEP_V = 0.002
+# the drain voltage at which gm/ID, VGS and VDS,sat are quoted
+QUOTE_V = 0.3
+RESISTOR = (1, 19)
+
+
+def deck(corner, device):
+    internal, sign = DEVICES[device]
+    process = corner["process"]
+    lines = [
+        f"* {device} at {corner['name']}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
+        f".lib {MODELS}/cornerRES.lib res_{corner.get('res', 'typ')}",
+        f".temp {corner['temp']}",
+        "vg g 0 0",
+        "vd d 0 0.1",
+    ]
+    for k, length in enumerate(LENGTHS_UM):
+        width = SQUARES * length
+        fingers = max(1, round(width / 10))
+        if sign > 0:
+            lines.append(f"x{k} d g 0 0 {device} w={width}u l={length}u ng={fingers}")
+        else:
+            lines.append(f"x{k} n{k} m{k} 0 0 {device} w={width}u l={length}u ng={fingers}")
+            lines.append(f"e{k}d n{k} 0 d 0 -1")
+            lines.append(f"e{k}g m{k} 0 g 0 -1")
+    lines.append(f"vr r 0 0.1")
+    lines.append(f"xr r 0 0 rppd w={RESISTOR[0]}u l={RESISTOR[1]}u b=0")
+    saves = " ".join(f"@n.x{k}.{internal}[{name}]" for k in range(len(LENGTHS_UM)) for name in ("ids", "gm", "gds", "vdss"))
+    lines += [
+        ".control",
+        "op",
+        "let resistor = 0.1 / abs(i(vr))",
+        "echo $&resistor > resistor.txt",
+        f"save {saves}",
+        f"dc vg 0 {corner['vdd']} {GATE_STEP_V} vd {DRAIN_V[0]} {DRAIN_V[-1]} 0.05",
+        f"wrdata sweep.txt {saves}",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(corner, device):
+    folder = WORK / corner["name"] / device
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {OSDI}/{name}\n" for name in ("psp103.osdi", "r3_cmc.osdi")))
+    (folder / "deck.sp").write_text(deck(corner, device))
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "error" in (run.stdout + run.stderr).lower():
+        sys.exit(f"characterise: ngspice failed for {device} at {corner['name']}, see {folder / 'run.log'}")
+    table = numpy.loadtxt(folder / "sweep.txt")
+    gates = int(round(corner["vdd"] / GATE_STEP_V)) + 1
+    drains = numpy.round(numpy.arange(DRAIN_V[0], DRAIN_V[-1] + 1e-9, 0.05), 4)
+    if table.shape != (gates * len(drains), 2 * 4 * len(LENGTHS_UM)):
+        sys.exit(f"characterise: {folder / 'sweep.txt'} has shape {table.shape}")
+    gate = table[:gates, 0]
+    values = table[:, 1::2].reshape(len(drains), gates, len(LENGTHS_UM), 4)
+    resistor = float((folder / "resistor.txt").read_text())
+    return gate, drains, numpy.abs(values), resistor
+
+
+def at_density(gate, current, density):
+    """Gate voltage at which the current per square reaches density, or None out of the sweep."""
+    per_square = current / SQUARES
+    if per_square[-1] < density or per_square[0] > density:
+        return None
+    return numpy.interp(numpy.log(density), numpy.log(numpy.maximum(per_square, 1e-30)), gate)
+
+
+def rows(corner, device):
+    gate, drains, values, resistor = simulate(corner, device)
+    out = []
+    for k, length in enumerate(LENGTHS_UM):
+        for density in DENSITIES_UA:
+            cells = []
+            quoted = None
+            for drain in DRAIN_V:
+                d = int(numpy.argmin(numpy.abs(drains - drain)))
+                current, gm, gds, vdss = (values[d, :, k, column] for column in range(4))
+                vgs = at_density(gate, current, density * 1e-6)
+                if vgs is None:
+                    cells.append(None)
+                    continue
+                point = [numpy.interp(vgs, gate, series) for series in (current, gm, gds, vdss)]
+                cells.append(point[1] / point[2])
+                if abs(drain - QUOTE_V) < 1e-9:
+                    quoted = (point[1] / point[0], vgs, point[3])
+            out.append((length, density, quoted, cells))
+    return out, resistor
+
+
+def main():
+    corners = tomllib.loads(LIMITS.read_text())["corner"]
+    text = [
+        "# Generated by characterise/characterise.py (make characterise); do not edit.",
+        f"# ngspice DC sweeps of single devices, W/L = {SQUARES}, bulk tied to source, corner libraries of the kit.",
+        f"# gm/ID (1/V), VGS (V) and VDS,sat (V, the model's vdss) at VDS = {QUOTE_V} V; gm/gds at each VDS.",
+        "# Current per square is ID / (W/L). A dash marks a density that the gate cannot reach below the corner's supply.",
+        "",
+    ]
+    resistors = []
+    for corner in corners:
+        for device in DEVICES:
+            table, resistor = rows(corner, device)
+            text.append(f"## {device} {corner['name']}")
+            text.append("L_um  uA/sq  gm/ID   VGS    VDSsat | gm/gds at VDS (V)")
+            text.append(" " * 34 + " | " + " ".join(f"{v:>6g}" for v in DRAIN_V))
+            for length, density, quoted, cells in table:
+                head = f"{length:<5g} {density:<5g} " + (
+                    f"{quoted[0]:6.1f} {quoted[1]:6.3f} {quoted[2]:6.3f}" if quoted else f"{'-':>6} {'-':>6} {'-':>6}")
+                text.append(head + " | " + " ".join(f"{c:6.1f}" if c is not None else f"{'-':>6}" for c in cells))
+            text.append("")
+        resistors.append(f"{corner['name']:<15} {resistor / 1e3:.3f} kohm")
+    text.append(f"## rppd {RESISTOR[0]}/{RESISTOR[1]} um (the mirror's degeneration) at 0.1 V")
+    text += resistors
+    TABLE.write_text("\n".join(text) + "\n")
+    print(f"characterise: wrote {TABLE.relative_to(ROOT)}, {TABLE.stat().st_size} bytes")
+
+
+if __name__ == "__main__":
+    main()
