@@ -179,6 +179,46 @@ def bulk_factor_bench(folder):
     show("gmb_over_gm_min", min(ratios))
 
 
+def stage_gains(pair, mirror, output):
+    """Each stage's gain and the conductances that load o1 and out, in siemens, from one point's lines."""
+    _, gmb1, gds1, gjd1, gmb2, gjs2, gjd2, _ = pair
+    _, gm4, gmb4, gds4, _, _, _, r4, _ = mirror
+    _, gm6, gds6, _, _, _, gds7, _, _, gdso, gdsh = output
+    # PSP103 reports the pair's junction conductances with the PMOS sign, so their size is the load
+    gjd1, gjs2, gjd2 = abs(gjd1), abs(gjs2), abs(gjd2)
+    if min(gmb2, gm4, gm6, r4) <= 0:
+        raise BenchError("a transconductance or the degeneration is not positive")
+    first = {"M1": gds1, "M1 drain junction": gjd1, "M4 degenerated": gds4 / (1 + (gm4 + gmb4 + gds4) * r4), "MO": gdso}
+    second = {"M6": gds6, "M7": gds7, "M2 junctions": gjs2 + gjd2, "MH": gdsh}
+    return gmb2 / sum(first.values()), first, gm6 / sum(second.values()), second
+
+
+def gain_budget_bench(folder):
+    check_log(folder)
+    values = read_results(folder)
+    groups = [values.get(key, []) for key in ("pair", "mirror", "output", "nodes", "reference")]
+    if not all(len(group) == 3 for group in groups):
+        raise BenchError(f"results.txt has {[len(group) for group in groups]} points per group, not 3")
+    check_reference(groups.pop())
+    if any(len({round(line[0], 6) for line in lines}) != 1 for lines in zip(*groups)):
+        raise BenchError("the lines of one point name different inputs")
+    for place, (pair, mirror, output, nodes) in zip(("bottom", "middle", "top"), zip(*groups)):
+        vin, vdd, s, m, o1, out, vg = nodes
+        first_gain, first, second_gain, second = stage_gains(pair, mirror, output)
+        print(f"gain_budget: at {vin:.4f} V, out {out:.4f} V, s {s:.4f} V, m {m:.4f} V, o1 {o1:.4f} V, vg {vg:.4f} V")
+        print(f"gain_budget:   s - m {s - m:.4f} V, s - o1 {s - o1:.4f} V, vdd - s {vdd - s:.4f} V")
+        print(f"gain_budget:   M4 VDS {mirror[4]:.4f} V over VDS,sat {mirror[5]:.4f} V, R4 {mirror[7] / 1e3:.3f} kohm, gm4 {1e6 * mirror[1]:.1f} uS, gds4 {1e6 * mirror[3]:.2f} uS")
+        print(f"gain_budget:   M6 VDS {output[3]:.4f} V over VDS,sat {output[4]:.4f} V at {1e6 * output[5]:.1f} uA, M7 VDS {abs(output[7]):.4f} V over VDS,sat {output[8]:.4f} V")
+        for name, gain, loads, transconductance in (("o1", first_gain, first, pair[4]), ("out", second_gain, second, output[1])):
+            total = sum(loads.values())
+            shares = ", ".join(f"{device} {1e6 * conductance:.3g} uS ({100 * conductance / total:.0f} %)" for device, conductance in loads.items())
+            print(f"gain_budget:   {name}: {1e6 * transconductance:.1f} uS into {1e6 * total:.3g} uS, {shares}")
+        first_db, second_db = 20 * numpy.log10(first_gain), 20 * numpy.log10(second_gain)
+        show(f"first_stage_{place}_db", first_db)
+        show(f"second_stage_{place}_db", second_db)
+        show(f"total_{place}_db", first_db + second_db)
+
+
 def illegal_bench(folder):
     check_log(folder)
     values = read_results(folder)
@@ -189,6 +229,7 @@ def illegal_bench(folder):
 BENCHES = {
     "loop": loop_bench, "range": range_bench, "offset": offset_bench, "supply": supply_bench, "sleep": sleep_bench,
     "wake": wake_bench, "startup": startup_bench, "frame": frame_bench, "noise": noise_bench,
-    "input_current": input_current_bench, "bulk_factor": bulk_factor_bench, "illegal": illegal_bench,
+    "input_current": input_current_bench, "bulk_factor": bulk_factor_bench, "gain_budget": gain_budget_bench,
+    "illegal": illegal_bench,
 }
 

@@ -7,7 +7,7 @@ import numpy
 import pytest
 
 from measure import loop, settling
-from measure.benches import frame_bench, loop_bench, range_bench
+from measure.benches import frame_bench, gain_budget_bench, loop_bench, range_bench
 from measure.runs import BenchError, check_log, check_reference, read_results
 
 CASES = Path(__file__).parent / "cases"
@@ -181,6 +181,62 @@ def test_range_refuses_a_sweep_short_of_the_top(tmp_path):
     (folder / "results.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(BenchError):
         range_bench(folder)
+
+
+def budget_folder(tmp_path, junction=0.0, inputs=(0.1, 0.6, 1.05)):
+    """Three points with a first stage of exactly 20 dB and a second stage of exactly 20 dB."""
+    results = ""
+    for vin in inputs:
+        # gmb2 100 uS into gds1 5 uS and gds4 10 uS over a degeneration of 1 + 500 uS x 2 kohm
+        results += f"pair {vin} 100e-6 5e-6 0 100e-6 {junction} 0 2e-6\n"
+        results += f"mirror {vin} 390e-6 100e-6 10e-6 0.2 0.12 20e-6 2000 400e-6\n"
+        # gm6 1 mS into gds6 60 uS and gds7 40 uS
+        results += f"output {vin} 1e-3 60e-6 {vin} 0.15 120e-6 40e-6 -0.6 0.13 0 0\n"
+        results += f"nodes {vin} 1.2 0.7 0.3 0.32 {vin} 0.3\n"
+        results += "reference 0.11 0.003\n"
+    return write_run(tmp_path / "gain_budget", results)
+
+
+def budget_figures(printed):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
+
+
+def test_gain_budget_of_known_conductances(tmp_path, capsys):
+    gain_budget_bench(budget_folder(tmp_path))
+    figures = budget_figures(capsys.readouterr().out)
+    assert figures["first_stage_middle_db"] == pytest.approx(20, abs=0.01)
+    assert figures["second_stage_top_db"] == pytest.approx(20, abs=0.01)
+    assert figures["total_bottom_db"] == pytest.approx(40, abs=0.01)
+
+
+@pytest.mark.parametrize("junction", [100e-6, -100e-6])
+def test_gain_budget_counts_a_forward_junction_as_load(tmp_path, capsys, junction):
+    gain_budget_bench(budget_folder(tmp_path, junction))
+    figures = budget_figures(capsys.readouterr().out)
+    assert figures["second_stage_middle_db"] == pytest.approx(20 * numpy.log10(5), abs=0.01)
+
+
+def test_gain_budget_refuses_lines_of_different_points(tmp_path):
+    folder = budget_folder(tmp_path)
+    text = (folder / "results.txt").read_text().replace("nodes 0.6 ", "nodes 0.65 ")
+    (folder / "results.txt").write_text(text)
+    with pytest.raises(BenchError):
+        gain_budget_bench(folder)
+
+
+def test_gain_budget_refuses_a_missing_point(tmp_path, capsys):
+    folder = budget_folder(tmp_path, inputs=(0.1, 0.6))
+    with pytest.raises(BenchError):
+        gain_budget_bench(folder)
+    assert "_db" not in capsys.readouterr().out
+
+
+def test_gain_budget_refuses_a_run_without_reference(tmp_path):
+    folder = budget_folder(tmp_path)
+    text = (folder / "results.txt").read_text().replace("reference 0.11 0.003\n", "")
+    (folder / "results.txt").write_text(text)
+    with pytest.raises(BenchError):
+        gain_budget_bench(folder)
 
 
 # Missing and garbled output
