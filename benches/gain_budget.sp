@@ -48,6 +48,13 @@ foreach level 0.1 0.6 $top
   let ids4 = @n.xdut.xamp.xcore.xm4.nsg13_lv_nmos[ids]
   let gm3 = @n.xdut.xamp.xcore.xm3.nsg13_lv_nmos[gm]
   let r4 = v(xdut.xamp.xcore.r4) / ids4
+  * mirror pole: gm3 over the capacitance on m
+  let cgg3 = @n.xdut.xamp.xcore.xm3.nsg13_lv_nmos[cgg]
+  let cgg4 = @n.xdut.xamp.xcore.xm4.nsg13_lv_nmos[cgg]
+  let cjd3 = @n.xdut.xamp.xcore.xm3.nsg13_lv_nmos[cjd]
+  let cdd2 = @n.xdut.xamp.xcore.xm2.nsg13_lv_pmos[cdd]
+  let r3 = v(xdut.xamp.xcore.r3) / @n.xdut.xamp.xcore.xm3.nsg13_lv_nmos[ids]
+  echo "pole $level $&gm3 $&r3 $&cgg3 $&cgg4 $&cjd3 $&cdd2" >> results.txt
   echo "mirror $level $&gm4 $&gmb4 $&gds4 $&vds4 $&vdss4 $&ids4 $&r4 $&gm3" >> results.txt
 
   * driver M6, load M7 and the two power-down switches

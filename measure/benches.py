@@ -193,16 +193,25 @@ def stage_gains(pair, mirror, output):
     return gmb2 / sum(first.values()), first, gm6 / sum(second.values()), second
 
 
+def mirror_pole(pole):
+    """gm3 / (1 + gm3 R3) over the gate capacitances of M3 and M4 and the drain capacitances on m."""
+    _, gm3, r3, *capacitances = pole
+    if min(gm3, r3) <= 0 or len(capacitances) != 4:
+        raise BenchError("the mirror's pole line is not gm3, R3 and four capacitances")
+    return gm3 / (1 + gm3 * r3) / (2 * numpy.pi * sum(map(abs, capacitances)))
+
+
 def gain_budget_bench(folder):
     check_log(folder)
     values = read_results(folder)
-    groups = [values.get(key, []) for key in ("pair", "mirror", "output", "nodes", "reference")]
+    groups = [values.get(key, []) for key in ("pair", "mirror", "output", "nodes", "pole", "reference")]
     if not all(len(group) == 3 for group in groups):
         raise BenchError(f"results.txt has {[len(group) for group in groups]} points per group, not 3")
     check_reference(groups.pop())
+    poles = groups.pop()
     if any(len({round(line[0], 6) for line in lines}) != 1 for lines in zip(*groups)):
         raise BenchError("the lines of one point name different inputs")
-    for place, (pair, mirror, output, nodes) in zip(("bottom", "middle", "top"), zip(*groups)):
+    for place, (pair, mirror, output, nodes), pole in zip(("bottom", "middle", "top"), zip(*groups), poles):
         vin, vdd, s, m, o1, out, vg = nodes
         first_gain, first, second_gain, second = stage_gains(pair, mirror, output)
         print(f"gain_budget: at {vin:.4f} V, out {out:.4f} V, s {s:.4f} V, m {m:.4f} V, o1 {o1:.4f} V, vg {vg:.4f} V")
@@ -213,10 +222,13 @@ def gain_budget_bench(folder):
             total = sum(loads.values())
             shares = ", ".join(f"{device} {1e6 * conductance:.3g} uS ({100 * conductance / total:.0f} %)" for device, conductance in loads.items())
             print(f"gain_budget:   {name}: {1e6 * transconductance:.1f} uS into {1e6 * total:.3g} uS, {shares}")
+        frequency = mirror_pole(pole)
+        print(f"gain_budget:   mirror pole {frequency / 1e6:.1f} MHz, gm3 {1e6 * pole[1]:.1f} uS over 1 + gm3 R3, {1e12 * sum(map(abs, pole[3:])):.3f} pF on m")
         first_db, second_db = 20 * numpy.log10(first_gain), 20 * numpy.log10(second_gain)
         show(f"first_stage_{place}_db", first_db)
         show(f"second_stage_{place}_db", second_db)
         show(f"total_{place}_db", first_db + second_db)
+        show(f"mirror_pole_{place}_hz", frequency)
 
 
 def illegal_bench(folder):

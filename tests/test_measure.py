@@ -193,6 +193,8 @@ def budget_folder(tmp_path, junction=0.0, inputs=(0.1, 0.6, 1.05)):
         # gm6 1 mS into gds6 60 uS and gds7 40 uS
         results += f"output {vin} 1e-3 60e-6 {vin} 0.15 120e-6 40e-6 -0.6 0.13 0 0\n"
         results += f"nodes {vin} 1.2 0.7 0.3 0.32 {vin} 0.3\n"
+        # 400 uS over 1 + 400 uS x 1.5 kohm into 1 pF in all is 250 uS / 1 pF
+        results += f"pole {vin} 400e-6 1500 0.4e-12 0.4e-12 -0.1e-12 0.1e-12\n"
         results += "reference 0.11 0.003\n"
     return write_run(tmp_path / "gain_budget", results)
 
@@ -207,6 +209,7 @@ def test_gain_budget_of_known_conductances(tmp_path, capsys):
     assert figures["first_stage_middle_db"] == pytest.approx(20, abs=0.01)
     assert figures["second_stage_top_db"] == pytest.approx(20, abs=0.01)
     assert figures["total_bottom_db"] == pytest.approx(40, abs=0.01)
+    assert figures["mirror_pole_top_hz"] == pytest.approx(250e-6 / 1e-12 / (2 * numpy.pi), rel=1e-3)
 
 
 @pytest.mark.parametrize("junction", [100e-6, -100e-6])
