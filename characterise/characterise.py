@@ -15,12 +15,13 @@ LIMITS = ROOT / "signoff/follower.limits.toml"
 WORK = ROOT / "build/characterise"
 TABLE = Path(__file__).resolve().parent / "devices.txt"
 
+# internal device name, polarity and lengths; the lv devices also get the short lengths that a
+# weak-inversion driver with a raised VGS would use, which the hv device does not reach
 DEVICES = {
-    "sg13_lv_nmos": ("nsg13_lv_nmos", 1),
-    "sg13_hv_nmos": ("nsg13_hv_nmos", 1),
-    "sg13_lv_pmos": ("nsg13_lv_pmos", -1),
+    "sg13_lv_nmos": ("nsg13_lv_nmos", 1, [0.2, 0.3, 0.5, 1, 2, 4, 8]),
+    "sg13_hv_nmos": ("nsg13_hv_nmos", 1, [0.5, 1, 2, 4, 8]),
+    "sg13_lv_pmos": ("nsg13_lv_pmos", -1, [0.2, 0.3, 0.5, 1, 2, 4, 8]),
 }
-LENGTHS_UM = [0.5, 1, 2, 4, 8]
 SQUARES = 10
 DRAIN_V = [0.1, 0.15, 0.2, 0.3, 0.45, 0.6]
 # drain current per square (ID / (W/L)): pair 0.08, PMOS current units 0.31, mirror 0.5, driver 2 uA
@@ -32,7 +33,7 @@ RESISTOR = (1, 19)
 
 
 def deck(corner, device):
-    internal, sign = DEVICES[device]
+    internal, sign, lengths = DEVICES[device]
     process = corner["process"]
     lines = [
         f"* {device} at {corner['name']}",
@@ -43,7 +44,7 @@ def deck(corner, device):
         "vg g 0 0",
         "vd d 0 0.1",
     ]
-    for k, length in enumerate(LENGTHS_UM):
+    for k, length in enumerate(lengths):
         width = SQUARES * length
         fingers = max(1, round(width / 10))
         if sign > 0:
@@ -54,7 +55,7 @@ def deck(corner, device):
             lines.append(f"e{k}g m{k} 0 g 0 -1")
     lines.append(f"vr r 0 0.1")
     lines.append(f"xr r 0 0 rppd w={RESISTOR[0]}u l={RESISTOR[1]}u b=0")
-    saves = " ".join(f"@n.x{k}.{internal}[{name}]" for k in range(len(LENGTHS_UM)) for name in ("ids", "gm", "gds", "vdss"))
+    saves = " ".join(f"@n.x{k}.{internal}[{name}]" for k in range(len(lengths)) for name in ("ids", "gm", "gds", "vdss"))
     lines += [
         ".control",
         "op",
@@ -79,13 +80,14 @@ def simulate(corner, device):
     (folder / "run.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0 or "error" in (run.stdout + run.stderr).lower():
         sys.exit(f"characterise: ngspice failed for {device} at {corner['name']}, see {folder / 'run.log'}")
+    lengths = DEVICES[device][2]
     table = numpy.loadtxt(folder / "sweep.txt")
     gates = int(round(corner["vdd"] / GATE_STEP_V)) + 1
     drains = numpy.round(numpy.arange(DRAIN_V[0], DRAIN_V[-1] + 1e-9, 0.05), 4)
-    if table.shape != (gates * len(drains), 2 * 4 * len(LENGTHS_UM)):
+    if table.shape != (gates * len(drains), 2 * 4 * len(lengths)):
         sys.exit(f"characterise: {folder / 'sweep.txt'} has shape {table.shape}")
     gate = table[:gates, 0]
-    values = table[:, 1::2].reshape(len(drains), gates, len(LENGTHS_UM), 4)
+    values = table[:, 1::2].reshape(len(drains), gates, len(lengths), 4)
     resistor = float((folder / "resistor.txt").read_text())
     return gate, drains, numpy.abs(values), resistor
 
@@ -101,7 +103,7 @@ def at_density(gate, current, density):
 def rows(corner, device):
     gate, drains, values, resistor = simulate(corner, device)
     out = []
-    for k, length in enumerate(LENGTHS_UM):
+    for k, length in enumerate(DEVICES[device][2]):
         for density in DENSITIES_UA:
             cells = []
             quoted = None
