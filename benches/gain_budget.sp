@@ -70,6 +70,12 @@ foreach level 0.1 0.6 $top
   let gdsh = @n.xdut.xamp.xout.xmh.nsg13_lv_nmos[gds]
   echo "output $level $&gm6 $&gds6 $&vds6 $&vdss6 $&ids6 $&gds7 $&vds7 $&vdss7 $&gdso $&gdsh" >> results.txt
 
+  * second pole: gate of M6 on o1, drains of M6 and M7 on out
+  let cgg6 = @n.xdut.xamp.xout.xm6.nsg13_lv_nmos[cgg]
+  let cgd6 = @n.xdut.xamp.xout.xm6.nsg13_lv_nmos[cgd]
+  let cdd6 = @n.xdut.xamp.xout.xm6.nsg13_lv_nmos[cdd]
+  let cdd7 = @n.xdut.xamp.xout.xm7.nsg13_lv_pmos[cdd]
+  echo "capacitance $level $&cgg6 $&cgd6 $&cdd6 $&cdd7" >> results.txt
   echo "nodes $level $&v(vdd) $&v(xdut.xamp.xcore.s) $&v(xdut.xamp.xcore.m) $&v(xdut.xamp.o1) $&v(out) $&v(xdut.xamp.vg)" >> results.txt
   echo "reference $&v(xdut.xamp.xbias.rx) $&v(xdut.xamp.xbias.vsr)" >> results.txt
 end
