@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/follower.toml
 TYPICAL := tt_1p20V_27C
 
-.PHONY: all setup netlists test unit signoff frame characterise clean
+.PHONY: all setup netlists test unit signoff frame characterise budget predict clean
 
 all: netlists
 
@@ -40,6 +40,15 @@ frame: setup netlists
 # device table for sizing: single-device sweeps at the specification's corners
 characterise: setup
 	python3 characterise/characterise.py
+
+# device conductances of both stages at three inputs and every corner, on the schematic
+CORNERS := tt_1p20V_27C,ss_1p08V_m20C,ss_1p08V_85C,ff_1p32V_85C
+budget: setup netlists
+	signoff sim $(CONFIG) gain_budget --corner $(CORNERS) --schematic
+
+# paper predictions of the gain candidates from the budget's operating points and the device table
+predict: budget
+	python3 doc/attempts/predict.py
 
 clean:
 	rm -rf build

@@ -4,7 +4,7 @@
 * The mirror is plain and undegenerated (80/2 um), and a cascode of the same size holds M4's drain
 * at the diode's VGS, so both mirror devices work at the same VDS at every corner and M4's gds is
 * divided by the cascode's gm/gds (20 to 30). The cascode gate vc is a new bias made from one unit
-* of the reference. vg is raised where the driver's VGS is high (about 0.09 V at the slow cold
+* of the reference. vg is raised where the driver's VGS is high (about 0.15 V at the slow cold
 * corner) by the replica of candidate 2, so s keeps its margin over o1.
 
 .subckt input_core vdd vss inp inn vg vbp o1 vc
@@ -66,9 +66,10 @@ XMPV vc pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
 * vg replica: three units give 15 uA, 10 uA down the driver copy and 5 uA through the pair copy
 XMPR b vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=3 m=1
-* level shift 11.9 kohm, 0.12 V at 10 uA; with rr (0.1 V) and the copy's body effect it
-* places s about 0.25 V above the driver's VGS, 0.22 V above o1 once DIBL at VDS = 0.1 V is counted
-XRS b a vss rppd w=1u l=46u m=1 b=0
+* level shift 17 kohm, 0.17 V at 10 uA; with rr (0.1 V) and the copy's body effect (about 30 mV)
+* it places s 0.30 V above the driver's VGS, and 0.28 V above o1 once the driver's DIBL at
+* VDS = 0.1 V (about 20 mV) is counted, which still leaves 0.18 V of vdd - s at the top at 1.08 V
+XRS b a vss rppd w=1u l=66u m=1 b=0
 * driver copy 10/0.2 um: 50 squares at 10 uA, the driver's 0.2 uA/sq
 XMRD a a rr vss sg13_lv_nmos w=10u l=0.2u ng=2 m=1
 * rr is the bottom of the input range (0.1 V) for the pair copy's well
