@@ -30,6 +30,7 @@ GATE_STEP_V = 0.002
 # the drain voltage at which gm/ID, VGS and VDS,sat are quoted
 QUOTE_V = 0.3
 RESISTOR = (1, 19)
+CAPACITOR = (32, 32)
 
 
 def deck(corner, device):
@@ -40,6 +41,7 @@ def deck(corner, device):
         f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
         f".lib {MODELS}/cornerMOShv.lib mos_{process}",
         f".lib {MODELS}/cornerRES.lib res_{corner.get('res', 'typ')}",
+        f".lib {MODELS}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
         f".temp {corner['temp']}",
         "vg g 0 0",
         "vd d 0 0.1",
@@ -55,12 +57,17 @@ def deck(corner, device):
             lines.append(f"e{k}g m{k} 0 g 0 -1")
     lines.append(f"vr r 0 0.1")
     lines.append(f"xr r 0 0 rppd w={RESISTOR[0]}u l={RESISTOR[1]}u b=0")
+    lines.append("vc c 0 dc 0 ac 1")
+    lines.append(f"xc c 0 cap_cmim w={CAPACITOR[0]}u l={CAPACITOR[1]}u")
     saves = " ".join(f"@n.x{k}.{internal}[{name}]" for k in range(len(lengths)) for name in ("ids", "gm", "gds", "vdss"))
     lines += [
         ".control",
         "op",
         "let resistor = 0.1 / abs(i(vr))",
         "echo $&resistor > resistor.txt",
+        "ac lin 1 1meg 1meg",
+        "let capacitor = abs(i(vc)) / (2 * pi * 1e6)",
+        "echo $&capacitor > capacitor.txt",
         f"save {saves}",
         f"dc vg 0 {corner['vdd']} {GATE_STEP_V} vd {DRAIN_V[0]} {DRAIN_V[-1]} 0.05",
         f"wrdata sweep.txt {saves}",
@@ -89,7 +96,8 @@ def simulate(corner, device):
     gate = table[:gates, 0]
     values = table[:, 1::2].reshape(len(drains), gates, len(lengths), 4)
     resistor = float((folder / "resistor.txt").read_text())
-    return gate, drains, numpy.abs(values), resistor
+    capacitor = float((folder / "capacitor.txt").read_text())
+    return gate, drains, numpy.abs(values), (resistor, capacitor)
 
 
 def at_density(gate, current, density):
@@ -101,7 +109,7 @@ def at_density(gate, current, density):
 
 
 def rows(corner, device):
-    gate, drains, values, resistor = simulate(corner, device)
+    gate, drains, values, passives = simulate(corner, device)
     out = []
     for k, length in enumerate(DEVICES[device][2]):
         for density in DENSITIES_UA:
@@ -119,7 +127,7 @@ def rows(corner, device):
                 if abs(drain - QUOTE_V) < 1e-9:
                     quoted = (point[1] / point[0], vgs, point[3])
             out.append((length, density, quoted, cells))
-    return out, resistor
+    return out, passives
 
 
 def main():
@@ -134,7 +142,7 @@ def main():
     resistors = []
     for corner in corners:
         for device in DEVICES:
-            table, resistor = rows(corner, device)
+            table, (resistor, capacitor) = rows(corner, device)
             text.append(f"## {device} {corner['name']}")
             text.append("L_um  uA/sq  gm/ID   VGS    VDSsat | gm/gds at VDS (V)")
             text.append(" " * 34 + " | " + " ".join(f"{v:>6g}" for v in DRAIN_V))
@@ -143,8 +151,9 @@ def main():
                     f"{quoted[0]:6.1f} {quoted[1]:6.3f} {quoted[2]:6.3f}" if quoted else f"{'-':>6} {'-':>6} {'-':>6}")
                 text.append(head + " | " + " ".join(f"{c:6.1f}" if c is not None else f"{'-':>6}" for c in cells))
             text.append("")
-        resistors.append(f"{corner['name']:<15} {resistor / 1e3:.3f} kohm")
-    text.append(f"## rppd {RESISTOR[0]}/{RESISTOR[1]} um (the mirror's degeneration) at 0.1 V")
+        resistors.append(f"{corner['name']:<15} {resistor / 1e3:.3f} kohm {1e12 * capacitor:.3f} pF")
+    text.append(f"## rppd {RESISTOR[0]}/{RESISTOR[1]} um (the mirror's degeneration) at 0.1 V, "
+                f"cap_cmim {CAPACITOR[0]}/{CAPACITOR[1]} um (the Miller capacitor) at 1 MHz")
     text += resistors
     TABLE.write_text("\n".join(text) + "\n")
     print(f"characterise: wrote {TABLE.relative_to(ROOT)}, {TABLE.stat().st_size} bytes")

@@ -144,7 +144,8 @@ and the table is committed beside its generator. What it shows for the gain:
 * The lv NMOS has very little VGS at ff_1p32V_85C: 0.04 to 0.20 V for L of 1 um and more at 0.1
   to 1 uA per square. The halo of a short channel raises it, to 0.28 V at L = 0.2 um and 0.3 uA
   per square, where gm/gds at VDS = 0.1 V is still 5.2 and gm/ID 18.6.
-* The 1/19 um rppd of the degeneration is 4.51 to 5.50 kohm over the corners.
+* The 1/19 um rppd of the degeneration is 4.51 to 5.50 kohm over the corners, and the 32/32 um
+  MIM Miller capacitor 1.39 to 1.70 pF.
 
 Bounds
 ~~~~~~
