@@ -52,10 +52,11 @@ def deck(corner, device):
         if sign > 0:
             lines.append(f"x{k} d g 0 0 {device} w={width}u l={length}u ng={fingers}")
         else:
+            # A PMOS sees the negated gate and drain, so one positive sweep serves both polarities.
             lines.append(f"x{k} n{k} m{k} 0 0 {device} w={width}u l={length}u ng={fingers}")
             lines.append(f"e{k}d n{k} 0 d 0 -1")
             lines.append(f"e{k}g m{k} 0 g 0 -1")
-    lines.append(f"vr r 0 0.1")
+    lines.append("vr r 0 0.1")
     lines.append(f"xr r 0 0 rppd w={RESISTOR[0]}u l={RESISTOR[1]}u b=0")
     lines.append("vc c 0 dc 0 ac 1")
     lines.append(f"xc c 0 cap_cmim w={CAPACITOR[0]}u l={CAPACITOR[1]}u")
