@@ -131,6 +131,74 @@ def rows(corner, device):
     return out, passives
 
 
+# Mirror output structures, each with its diode side fed by the bench's ideal source and its output
+# swept, so that the table gives the conductance that the structure puts on o1
+STRUCTURES = {
+    "plain mirror 80/2 um, rppd 1/19 um": """
+x3 m m r3 0 sg13_lv_nmos w=80u l=2u ng=4
+xr3 r3 0 0 rppd w=1u l=19u b=0
+x4 o1 m r4 0 sg13_lv_nmos w=80u l=2u ng=4
+xr4 r4 0 0 rppd w=1u l=19u b=0
+iref 0 m {current}
+""",
+    "self-cascode 40/1 um over 20/4 um, rppd 1/9.5 um": """
+x3u m m x3 0 sg13_lv_nmos w=40u l=1u ng=4
+x3l x3 m r3 0 sg13_lv_nmos w=20u l=4u ng=2
+xr3 r3 0 0 rppd w=1u l=9.5u b=0
+x4u o1 m x4 0 sg13_lv_nmos w=40u l=1u ng=4
+x4l x4 m r4 0 sg13_lv_nmos w=20u l=4u ng=2
+xr4 r4 0 0 rppd w=1u l=9.5u b=0
+iref 0 m {current}
+""",
+    "low-voltage cascode 80/2 um over 80/2 um, drain held at m": """
+x3 m m 0 0 sg13_lv_nmos w=80u l=2u ng=4
+x4 d4 m 0 0 sg13_lv_nmos w=80u l=2u ng=4
+xc4 o1 vc d4 0 sg13_lv_nmos w=80u l=2u ng=4
+xcr vc vc m 0 sg13_lv_nmos w=80u l=2u ng=4
+iref 0 vc {current}
+""",
+}
+STRUCTURE_CURRENTS_UA = [20, 30]
+OUTPUT_V = [0.15, 0.2, 0.25, 0.3, 0.35, 0.4]
+STEP_V = 0.005
+
+
+def structure(corner, name, current_ua):
+    """Conductance (uS) that a mirror structure puts on o1 at each OUTPUT_V, and the voltage on m."""
+    folder = WORK / corner["name"] / "structures" / f"{list(STRUCTURES).index(name)}_{current_ua}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(
+        "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {OSDI}/{osdi}\n" for osdi in ("psp103.osdi", "r3_cmc.osdi")))
+    levels = " ".join(f"{v:g} {v + STEP_V:g}" for v in OUTPUT_V)
+    text = "\n".join([
+        f"* {name} at {corner['name']}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{corner['process']}",
+        f".lib {MODELS}/cornerRES.lib res_{corner.get('res', 'typ')}",
+        f".temp {corner['temp']}",
+        "vo o1 0 0.3",
+        STRUCTURES[name].format(current=f"{current_ua}u"),
+        ".control",
+        "echo > points.txt",
+        f"foreach level {levels}",
+        "  alter vo dc = $level",
+        "  op",
+        "  echo $level $&i(vo) $&v(m) >> points.txt",
+        "end",
+        ".endc",
+        ".end",
+    ]) + "\n"
+    (folder / "deck.sp").write_text(text)
+    run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "error" in (run.stdout + run.stderr).lower():
+        sys.exit(f"characterise: ngspice failed for {name} at {corner['name']}, see {folder / 'run.log'}")
+    points = numpy.loadtxt(folder / "points.txt", ndmin=2)
+    if points.shape != (2 * len(OUTPUT_V), 3):
+        sys.exit(f"characterise: {folder / 'points.txt'} has shape {points.shape}")
+    conductance = numpy.abs(numpy.diff(numpy.abs(points[:, 1]))[::2]) / STEP_V
+    return conductance * 1e6, points[0, 2]
+
+
 def main():
     corners = tomllib.loads(LIMITS.read_text())["corner"]
     text = [
@@ -153,6 +221,14 @@ def main():
                 text.append(head + " | " + " ".join(f"{c:6.1f}" if c is not None else f"{'-':>6}" for c in cells))
             text.append("")
         resistors.append(f"{corner['name']:<15} {resistor / 1e3:.3f} kohm {1e12 * capacitor:.3f} pF")
+    text.append("## mirror output structures: conductance on o1 (uS) at each o1 voltage (V), and the voltage on m (V)")
+    text.append(f"{'corner':<15} {'uA':>3} {'m':>6} | " + " ".join(f"{v:>6g}" for v in OUTPUT_V) + " | structure")
+    for corner in corners:
+        for name in STRUCTURES:
+            for current_ua in STRUCTURE_CURRENTS_UA:
+                conductance, diode = structure(corner, name, current_ua)
+                text.append(f"{corner['name']:<15} {current_ua:>3} {diode:6.3f} | " + " ".join(f"{g:6.2f}" for g in conductance) + f" | {name}")
+    text.append("")
     text.append(f"## rppd {RESISTOR[0]}/{RESISTOR[1]} um (the mirror's degeneration) at 0.1 V, "
                 f"cap_cmim {CAPACITOR[0]}/{CAPACITOR[1]} um (the Miller capacitor) at 1 MHz")
     text += resistors

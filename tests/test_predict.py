@@ -15,25 +15,32 @@ def flat_table(gm_over_id, gain):
             for length in (1, 2) for density in predict.DENSITIES_UA}
 
 
-def test_self_cascode_without_degeneration():
-    # lower device ratio 8: below = I / (8 UT); upper gm = I gm/ID, gds = gm / gain, source slope 1 / (UT gm/ID)
-    ut = predict.thermal_voltage("tt_1p20V_27C")
-    current, gm_over_id, gain = 20e-6, 25.0, 30.0
-    point = {"ids4": current, "r4": 4950.0}
-    output, _, _ = predict.self_cascode(point, "tt_1p20V_27C", 0.35, flat_table(gm_over_id, gain), degeneration=0)
-    below = current / (8 * ut)
-    gm = current * gm_over_id
-    slope = 1 / (ut * gm_over_id)
-    assert output == pytest.approx(below * (gm / gain) / (below + gm / gain + slope * gm), rel=1e-9)
-    assert output < below / 10
+STRUCTURES = {
+    ("tt_1p20V_27C", "low-voltage", 20.0): (0.2, [16.0, 8.0, 4.0, 2.0, 1.0, 0.5]),
+    ("tt_1p20V_27C", "low-voltage", 30.0): (0.3, [32.0, 16.0, 8.0, 4.0, 2.0, 1.0]),
+}
 
 
-def test_degeneration_lowers_the_output_conductance():
-    table = flat_table(25.0, 30.0)
-    point = {"ids4": 20e-6, "r4": 4950.0}
-    plain, _, _ = predict.self_cascode(point, "tt_1p20V_27C", 0.35, table, degeneration=0)
-    degenerated, _, _ = predict.self_cascode(point, "tt_1p20V_27C", 0.35, table, degeneration=0.5)
-    assert degenerated < plain
+def test_structure_interpolates_in_voltage_and_current():
+    conductance, diode = predict.structure(STRUCTURES, "tt_1p20V_27C", "low-voltage", 20e-6, 0.275)
+    assert conductance == pytest.approx(math.sqrt(4.0 * 2.0) * 1e-6, rel=1e-9)
+    assert diode == pytest.approx(0.2)
+    conductance, diode = predict.structure(STRUCTURES, "tt_1p20V_27C", "low-voltage", 25e-6, 0.3)
+    assert conductance == pytest.approx(3.0e-6, rel=1e-9)
+    assert diode == pytest.approx(0.25)
+
+
+def test_structure_refuses_a_missing_corner():
+    with pytest.raises(predict.PredictionError):
+        predict.structure(STRUCTURES, "ff_1p32V_85C", "low-voltage", 20e-6, 0.3)
+
+
+def test_garbled_structure_line(tmp_path):
+    path = tmp_path / "devices.txt"
+    path.write_text("## mirror output structures: x\ncorner uA m | 0.15 | structure\n"
+                    "tt_1p20V_27C 20 0.2 | 16 8 4 | low-voltage cascode\n")
+    with pytest.raises(predict.PredictionError):
+        predict.read_structures(path)
 
 
 def test_missing_table(tmp_path):

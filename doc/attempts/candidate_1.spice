@@ -1,8 +1,9 @@
 * Gain candidate 1: self-cascode mirror in the input core; the other leaves are unchanged
 
 * Each mirror device is split into an upper device over a lower one on a shared gate. The lower
-* device has one eighth of the upper's W/L, so the inner node sits UT ln 9 (48 mV at -20 C, 68 mV
-* at 85 C) above the degeneration and the upper device shields the lower one from o1.
+* device has one eighth of the upper's W/L, so that the upper device shields it from o1. In this
+* kit the long lower device has the lower VT, so the inner node sits 75 to 123 mV above the
+* degeneration rather than UT ln 9, and the structure needs o1 above 0.3 V to gain anything.
 
 .subckt input_core vdd vss inp inn vg vbp o1
 * tail, eight units of the reference's 16/1 um PMOS, 40 uA

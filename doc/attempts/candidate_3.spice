@@ -1,17 +1,19 @@
-* Gain candidate 3: low-voltage cascode on the mirror output, with the output stage, replica and
-* pair of candidate 2
+* Gain candidate 3: candidate 2 with the output stage in weak inversion, o1 re-centred and a
+* longer pair
 
-* The mirror is plain and undegenerated (80/2 um), and a cascode of the same size holds M4's drain
-* at the diode's VGS, so both mirror devices work at the same VDS at every corner and M4's gds is
-* divided by the cascode's gm/gds (20 to 30). The cascode gate vc is a new bias made from one unit
-* of the reference. vg is raised where the driver's VGS is high (about 0.15 V at the slow cold
-* corner) by the replica of candidate 2, so s keeps its margin over o1.
+* The driver runs at 0.2 uA/sq on a short channel, where the halo raises its VGS to about what
+* the landed driver needs at 2 uA/sq. So o1 stays where the cascode has room, while gm/gds at
+* VDS = 0.1 V rises from 1.5 to between 5 and 9. The replica that makes vg now copies the driver
+* instead of the mirror diode, so s sits 0.28 V above o1 at every corner, which raises vg by about
+* 0.15 V at the slow cold corner. The pair is twice as long to lower gds1, which bounds the first
+* stage once the mirror is cascoded.
 
 .subckt input_core vdd vss inp inn vg vbp o1 vc
 * tail, eight units of the reference's 16/1 um PMOS, 40 uA
 XMT s vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=8 m=1
 
-* pair 250/2 um as in candidate 2
+* pair 250/2 um: W/L 125 is still weak inversion (0.16 uA/sq), gds1 falls to 0.5 to 0.8 times
+* and 500 um2 lowers its share of the offset from 0.80 to 0.56 mV at the well
 XM1 o1 vg s inp sg13_lv_pmos w=250u l=2u ng=8 m=1
 XM2 m vg s inn sg13_lv_pmos w=250u l=2u ng=8 m=1
 

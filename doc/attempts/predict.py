@@ -16,6 +16,7 @@ OUTPUT = Path(__file__).resolve().parent / "predictions.txt"
 CORNERS = {"tt_1p20V_27C": 27, "ss_1p08V_m20C": -20, "ss_1p08V_85C": 85, "ff_1p32V_85C": 85}
 PLACES = ("bottom", "middle", "top")
 DRAIN_V = [0.1, 0.15, 0.2, 0.3, 0.45, 0.6]
+OUTPUT_V = [0.15, 0.2, 0.25, 0.3, 0.35, 0.4]
 DENSITIES_UA = [0.1, 0.3, 1, 3]
 BOLTZMANN_EV = 8.617e-5
 
@@ -47,6 +48,40 @@ def read_table(path=TABLE):
     if not table:
         raise PredictionError(f"{path} holds no device rows")
     return table
+
+
+def read_structures(path=TABLE):
+    """{(corner, structure, current in uA): (voltage on m, [conductance in uS at each OUTPUT_V])}"""
+    structures, inside = {}, False
+    for line in path.read_text().splitlines():
+        if line.startswith("## mirror output structures"):
+            inside = True
+            continue
+        if inside and line.startswith("##"):
+            break
+        words = line.split("|")
+        if inside and len(words) == 3 and not line.startswith("corner"):
+            corner, current, diode = words[0].split()
+            conductance = [float(word) for word in words[1].split()]
+            if len(conductance) != len(OUTPUT_V):
+                raise PredictionError(f"{path} has a garbled structure line: {line!r}")
+            structures[(corner, words[2].strip().split()[0], float(current))] = (float(diode), conductance)
+    if not structures:
+        raise PredictionError(f"{path} holds no mirror output structures; run make characterise")
+    return structures
+
+
+def structure(structures, corner, kind, current, o1):
+    """Conductance on o1 (S) and voltage on m of a mirror structure, interpolated in current and o1."""
+    rows = sorted((key[2], value) for key, value in structures.items() if key[:2] == (corner, kind))
+    if len(rows) < 2:
+        raise PredictionError(f"the table has no {kind} structure at {corner}")
+    currents = [row[0] for row in rows]
+    at_o1 = [float(numpy.exp(numpy.interp(o1, OUTPUT_V, numpy.log(row[1][1])))) for row in rows]
+    microamperes = 1e6 * current
+    conductance = float(numpy.interp(microamperes, currents, at_o1))
+    diode = float(numpy.interp(microamperes, currents, [row[1][0] for row in rows]))
+    return 1e-6 * conductance, diode
 
 
 def look(table, device, corner, length, density_ua, drain_v=None):
@@ -97,39 +132,6 @@ def thermal_voltage(corner):
     return BOLTZMANN_EV * (CORNERS[corner] + 273.15)
 
 
-def self_cascode(point, corner, o1, table, upper=(1, 40), lower_squares=5, degeneration=0.5):
-    """Output conductance of a composite mirror device, the VDS and VDS,sat of its upper device."""
-    ut = thermal_voltage(corner)
-    current, resistance = point["ids4"], point["r4"] * degeneration
-    ratio = upper[1] / lower_squares
-    inner = ut * math.log(1 + ratio)
-
-    # lower device in weak-inversion triode: drain and source conductances, then its degeneration
-    drain = current / (ratio * ut)
-    source = current * (1 + ratio) / (ratio * ut)
-    below = drain / (1 + source * resistance)
-
-    density = current / upper[1] * 1e6
-    vds = o1 - current * resistance - inner
-    gm_over_id, _, vdsat, gain = look(table, "sg13_lv_nmos", corner, upper[0], density, vds)
-    gm = current * gm_over_id
-    slope = max(1.0, 1 / (ut * gm_over_id))
-    output = below * (gm / gain) / (below + gm / gain + slope * gm)
-    return output, vds, vdsat
-
-
-def low_voltage_cascode(point, corner, o1, m, table, cascode=(2, 40)):
-    """Output conductance of M4 with its drain held at m under a cascode, the cascode's VDS and VDS,sat."""
-    current = point["ids4"]
-    gm_over_id, _, _, gain = look(table, "sg13_lv_nmos", corner, 2, current / MIRROR_SQUARES * 1e6, m)
-    gds4 = current * gm_over_id / gain
-    vds = o1 - m
-    gm_over_id, _, vdsat, gain = look(table, "sg13_lv_nmos", corner, cascode[0], current / cascode[1] * 1e6, vds)
-    gm = current * gm_over_id
-    slope = max(1.0, 1 / (thermal_voltage(corner) * gm_over_id))
-    return gds4 * (gm / gain) / (gds4 + gm / gain + slope * gm), vds, vdsat
-
-
 def driver(point, corner, table, length, squares):
     """gm6, gds6 at the point's output voltage and the change of o1 against the first circuit's driver."""
     current = point["ids6"]
@@ -145,11 +147,9 @@ def pair_factor(point, corner, table, vds):
     return short / long
 
 
-def predict(name, corner, points, table):
-    """One line a point: gains, headroom, the mirror device's VDS and the mirror pole."""
-    ut = thermal_voltage(corner)
-    slope = 1 / (ut * look(table, "sg13_lv_nmos", corner, 2, 0.1)[0])
-    new_output = name in ("candidate 2", "candidate 3")
+def predict(name, corner, points, table, structures):
+    """One line a point: gains, headroom, the mirror's conductance on o1 and the mirror pole."""
+    new_output = name == "candidate 3"
 
     # o1 follows the driver's VGS, s follows the replica
     stages = []
@@ -168,47 +168,41 @@ def predict(name, corner, points, table):
         if name == "first circuit":
             m = point["m"]
             mirror = point["gds4"] / (1 + (point["gm4"] + point["gmb4"] + point["gds4"]) * point["r4"])
-            vds, vdsat = point["vds4"], point["vdss4"]
             pole = point["gm3"] / (1 + point["gm3"] * point["r3"]) / (2 * math.pi * (capacitance + drains))
-        elif name in ("candidate 1", "candidate 2"):
-            # the composite's VGS is that of a device of 40 * 5 / 45 squares, and R3 is halved
-            m = point["m"] + slope * ut * math.log(MIRROR_SQUARES / (40 * 5 / 45)) - point["ids4"] * point["r4"] / 2
-            mirror, vds, vdsat = self_cascode(point, corner, o1, table)
+        elif name == "candidate 1":
+            mirror, m = structure(structures, corner, "self-cascode", point["ids4"], o1)
             area = 40 * 1 + 20 * 4
             pole = point["gm3"] / (1 + point["gm3"] * point["r3"] / 2) / (2 * math.pi * (capacitance * area / MIRROR_GATE_UM2 + drains))
         else:
-            _, vgs3, _ = look(table, "sg13_lv_nmos", corner, 2, point["ids4"] / MIRROR_SQUARES * 1e6)
-            m = vgs3
-            mirror, vds, vdsat = low_voltage_cascode(point, corner, o1, m, table)
+            mirror, m = structure(structures, corner, "low-voltage", point["ids4"], o1)
             pole = point["gm3"] / (2 * math.pi * (capacitance + drains))
         gds1 = point["gds1"] * (pair_factor(point, corner, table, s - o1) if new_output else 1.0)
         first = 20 * math.log10(point["gmb2"] / (gds1 + point["gjd1"] + mirror))
         second = 20 * math.log10(gm6 / (gds6 + point["gds7"] + point["junctions2"]))
         lines.append(
             f"{corner:<14} {place:<6} {first:5.1f} {second:5.1f} {first + second:5.1f} "
-            f"{1e6 * mirror:6.2f} {o1:6.3f} {s - m:6.3f} {s - o1:6.3f} {point['vdd'] - s:6.3f} "
-            f"{vds:6.3f} {vdsat:6.3f} {pole / 1e6:6.1f}")
+            f"{1e6 * mirror:6.2f} {1e6 * gds1:6.2f} {o1:6.3f} {m:6.3f} {s - m:6.3f} {s - o1:6.3f} {point['vdd'] - s:6.3f} {pole / 1e6:6.1f}")
     return lines
 
 
 def main():
     try:
         table = read_table()
+        structures = read_structures()
         points = {corner: read_points(corner) for corner in CORNERS}
     except PredictionError as error:
         print(f"predict: {error}", file=sys.stderr)
         return 1
     text = [
         "# Generated by doc/attempts/predict.py from the gain_budget runs and the device table; do not edit.",
-        "# Paper predictions, not simulations of the candidates. Gains in dB, the mirror's output conductance in uS,",
-        "# voltages in V, the mirror pole in MHz. dev is the VDS and VDS,sat of the device that sets the mirror's",
-        "# output conductance (M4, its upper device, or its cascode).",
+        "# Paper predictions, not simulations of the candidates. Gains in dB, conductances on o1 in uS (the mirror's",
+        "# from the table's mirror output structures at the corner's current and o1), voltages in V, the mirror pole in MHz.",
     ]
     for name in ("first circuit", "candidate 1", "candidate 2", "candidate 3"):
         text += ["", f"## {name}",
-                 "corner         input  first second total mirror     o1    s-m   s-o1  vdd-s    dev dev,sat   pole"]
+                 "corner         input  first second total mirror   gds1     o1      m    s-m   s-o1  vdd-s   pole"]
         for corner in CORNERS:
-            text += predict(name, corner, points[corner], table)
+            text += predict(name, corner, points[corner], table, structures)
     OUTPUT.write_text("\n".join(text) + "\n")
     print(f"predict: wrote {OUTPUT.relative_to(ROOT)}")
     return 0
