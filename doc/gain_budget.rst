@@ -129,7 +129,7 @@ Devices
 ``make characterise`` tabulates gm/gds at VDS of 0.1 to 0.6 V, and gm/ID, VGS and VDS,sat at
 0.3 V, for sg13_lv_nmos, sg13_hv_nmos and sg13_lv_pmos of L = 0.5 to 8 um (and 0.2 and 0.3 um
 for the lv devices), at 0.1, 0.3, 1 and 3 uA per square and the four corners of the
-specification. It runs plain ngspice sweeps of single devices with the kit's corner libraries,
+specification, and the conductance that three mirror output structures put on ``o1``. It runs plain ngspice sweeps of single devices with the kit's corner libraries,
 and the table is committed beside its generator. What it shows for the gain:
 
 * The lv NMOS reaches gm/gds of at most 11.6 at VDS = 0.1 V and 85 C, at L = 8 um and 0.1 uA per
@@ -144,6 +144,12 @@ and the table is committed beside its generator. What it shows for the gain:
 * The lv NMOS has very little VGS at ff_1p32V_85C: 0.04 to 0.20 V for L of 1 um and more at 0.1
   to 1 uA per square. The halo of a short channel raises it, to 0.28 V at L = 0.2 um and 0.3 uA
   per square, where gm/gds at VDS = 0.1 V is still 5.2 and gm/ID 18.6.
+* Mirror output structures simulated alone (with an ideal source on the diode side) reproduce
+  the first circuit's conductance on ``o1`` (7.8 and 11.5 uS at ff_1p32V_85C). The self-cascode
+  of the gain plan gains nothing below about 0.3 V on ``o1``: its long lower device has the
+  lower VT, so the inner node sits 75 to 123 mV up and the composite needs more room than a plain
+  device. A low-voltage cascode that holds M4's drain at the diode's VGS puts 0.5 to 2.3 uS on
+  ``o1`` at the voltages that the driver gives.
 * The 1/19 um rppd of the degeneration is 4.51 to 5.50 kohm over the corners, and the 32/32 um
   MIM Miller capacitor 1.39 to 1.70 pF.
 
