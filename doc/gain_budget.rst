@@ -129,12 +129,13 @@ Devices
 ``make characterise`` tabulates gm/gds at VDS of 0.1 to 0.6 V, and gm/ID, VGS and VDS,sat at
 0.3 V, for sg13_lv_nmos, sg13_hv_nmos and sg13_lv_pmos of L = 0.5 to 8 um (and 0.2 and 0.3 um
 for the lv devices), at 0.1, 0.3, 1 and 3 uA per square and the four corners of the
-specification, and the conductance that three mirror output structures put on ``o1``. It runs plain ngspice sweeps of single devices with the kit's corner libraries,
-and the table is committed beside its generator. What it shows for the gain:
+specification. It also gives the conductance that three mirror output structures put on ``o1``.
+It runs plain ngspice sweeps of single devices and of those structures with the kit's corner
+libraries, and the table is committed beside its generator. What it shows for the gain:
 
 * The lv NMOS reaches gm/gds of at most 11.6 at VDS = 0.1 V and 85 C, at L = 8 um and 0.1 uA per
   square. At 0.3 uA per square it is 7.0 to 8.7, at 1 uA per square 3.8 to 4.2, and at 3 uA
-  per square, near the landed driver's density, 1.3 to 1.4. At VDS = 0.6 V it is 24 to 73 for L
+  per square, near the density of the first circuit's driver, 1.3 to 1.4. At VDS = 0.6 V it is 24 to 73 for L
   of 0.5 um and more.
 * The hv NMOS is 2 to 16 times better at VDS of 0.2 V and more, the more so the longer it is,
   and no better at 0.1 V. It needs VGS of 0.44 to 0.69 V at 85 C and 0.64 to 0.76 V at

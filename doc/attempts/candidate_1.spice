@@ -9,7 +9,7 @@
 * tail, eight units of the reference's 16/1 um PMOS, 40 uA
 XMT s vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=8 m=1
 
-* pair as landed: W/L 250 for weak inversion, 250 um2 for offset
+* pair as in the first circuit: W/L 250 for weak inversion, 250 um2 for offset
 XM1 o1 vg s inp sg13_lv_pmos w=250u l=1u ng=8 m=1
 XM2 m vg s inn sg13_lv_pmos w=250u l=1u ng=8 m=1
 

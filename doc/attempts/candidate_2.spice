@@ -10,7 +10,7 @@
 * tail, eight units of the reference's 16/1 um PMOS, 40 uA
 XMT s vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=8 m=1
 
-* pair as landed: W/L 250 for weak inversion, 250 um2 for offset
+* pair as in the first circuit: W/L 250 for weak inversion, 250 um2 for offset
 XM1 o1 vg s inp sg13_lv_pmos w=250u l=1u ng=8 m=1
 XM2 m vg s inn sg13_lv_pmos w=250u l=1u ng=8 m=1
 
@@ -30,7 +30,7 @@ XMD4 vss vss vss vss sg13_lv_nmos w=20u l=2u ng=1 m=1
 .ends input_core
 
 .subckt bias_reference vdd vss en pd vbp vg vc
-* constant-gm core, start-up and switches as landed
+* constant-gm core, start-up and switches as in the first circuit
 XMSP va pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XMSN vsr en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 XMPA vbn vbp va vdd sg13_lv_pmos w=32u l=1u ng=2 m=1
@@ -48,7 +48,7 @@ XMPD vbn pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 * holds vc low in power-down, as MPG holds vg
 XMPV vc pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 
-* vg replica as landed: it copies the degenerated diode, so with the plain mirror it places s
+* vg replica as in the first circuit: it copies the degenerated diode, so with the plain mirror it places s
 * 0.1 V further above m than before and leaves s - o1 as it was
 XMPR b vbp vdd vdd sg13_lv_pmos w=48u l=1u ng=3 m=1
 XRS b a vss rppd w=1u l=106u m=1 b=0

@@ -2,7 +2,7 @@
 * longer pair
 
 * The driver runs at 0.2 uA/sq on a short channel, where the halo raises its VGS to about what
-* the landed driver needs at 2 uA/sq. So o1 stays where the cascode has room, while gm/gds at
+* the first circuit's driver needs at 2 uA/sq. So o1 stays where the cascode has room, while gm/gds at
 * VDS = 0.1 V rises from 1.5 to between 5 and 9. The replica that makes vg now copies the driver
 * instead of the mirror diode, so s sits 0.28 V above o1 at every corner, which raises vg by about
 * 0.15 V at the slow cold corner. The pair is twice as long to lower gds1, which bounds the first
@@ -34,13 +34,13 @@ XMD4 vss vss vss vss sg13_lv_nmos w=20u l=2u ng=1 m=1
 
 .subckt output_stage vdd vss o1 out vbp pd
 * driver 120/0.2 um: 600 squares at 120 uA is 0.2 uA/sq, gm/ID 19 to 24, VGS 0.28 to 0.47 V,
-* gm/gds 5.2 (85 C) to 8.9 (-20 C) at VDS = 0.1 V; 24 um2 of gate against 60 um2 landed
+* gm/gds 5.2 (85 C) to 8.9 (-20 C) at VDS = 0.1 V; 24 um2 of gate against 60 um2 before
 XM6 out o1 vss vss sg13_lv_nmos w=120u l=0.2u ng=24 m=1
 
 * load as landed, 24 units of 16/1 um, 120 uA
 XM7 out vbp vdd vdd sg13_lv_pmos w=384u l=1u ng=24 m=1
 
-* compensation and power-down switches as landed
+* compensation and power-down switches as in the first circuit
 XCC cz out cap_cmim w=32u l=32u m=1
 XRZ o1 cz vss rppd w=1u l=20u m=1 b=0
 XMH out pd vss vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
@@ -48,7 +48,7 @@ XMO o1 pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 .ends output_stage
 
 .subckt bias_reference vdd vss en pd vbp vg vc
-* constant-gm core, start-up and switches as landed
+* constant-gm core, start-up and switches as in the first circuit
 XMSP va pd vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 XMSN vsr en vss vss sg13_lv_nmos w=8u l=0.13u ng=2 m=1
 XMPA vbn vbp va vdd sg13_lv_pmos w=32u l=1u ng=2 m=1

@@ -11,7 +11,7 @@ The predictions come from ``make predict`` and are written to ``predictions.txt`
 file. They start from the first circuit's operating points (``gain_budget`` bench, schematic
 netlists, four corners) and replace what each candidate changes with figures from ``make
 characterise``. The mirror's conductance on ``o1`` is read from the table's mirror output
-structures, which simulate the landed mirror, the self-cascode mirror and the low-voltage cascode
+structures, which simulate the first circuit's mirror, the self-cascode mirror and the low-voltage cascode
 alone, with an ideal bench source on the diode side, at 20 and 30 uA and at ``o1`` from 0.15 to
 0.4 V. The plain mirror in that table gives the same conductance as the first circuit's operating
 points (7.8 against 7.8 uS, and 11.5 against 11.6 uS, at ff_1p32V_85C), so we trust it. The

@@ -13,15 +13,13 @@ TABLE = ROOT / "characterise/devices.txt"
 RUNS = ROOT / "build/signoff/follower.sim.gain_budget/spec/gain_budget"
 OUTPUT = Path(__file__).resolve().parent / "predictions.txt"
 
-CORNERS = {"tt_1p20V_27C": 27, "ss_1p08V_m20C": -20, "ss_1p08V_85C": 85, "ff_1p32V_85C": 85}
+CORNERS = ("tt_1p20V_27C", "ss_1p08V_m20C", "ss_1p08V_85C", "ff_1p32V_85C")
 PLACES = ("bottom", "middle", "top")
 DRAIN_V = [0.1, 0.15, 0.2, 0.3, 0.45, 0.6]
 OUTPUT_V = [0.15, 0.2, 0.25, 0.3, 0.35, 0.4]
 DENSITIES_UA = [0.1, 0.3, 1, 3]
-BOLTZMANN_EV = 8.617e-5
 
 # mirror and driver of the first circuit
-MIRROR_SQUARES = 40
 MIRROR_GATE_UM2 = 160
 DRIVER = (1, 60)
 # s - o1 that the candidates' replica holds at the bottom of the range
@@ -128,16 +126,12 @@ def read_points(corner, runs=RUNS):
     return points
 
 
-def thermal_voltage(corner):
-    return BOLTZMANN_EV * (CORNERS[corner] + 273.15)
-
-
 def driver(point, corner, table, length, squares):
     """gm6, gds6 at the point's output voltage and the change of o1 against the first circuit's driver."""
     current = point["ids6"]
     gm_over_id, vgs, _, gain = look(table, "sg13_lv_nmos", corner, length, current / squares * 1e6, point["out"])
-    _, landed, _ = look(table, "sg13_lv_nmos", corner, DRIVER[0], current / DRIVER[1] * 1e6)
-    return current * gm_over_id, current * gm_over_id / gain, vgs - landed
+    _, before, _ = look(table, "sg13_lv_nmos", corner, DRIVER[0], current / DRIVER[1] * 1e6)
+    return current * gm_over_id, current * gm_over_id / gain, vgs - before
 
 
 def pair_factor(point, corner, table, vds):
