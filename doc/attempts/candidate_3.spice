@@ -37,7 +37,7 @@ XMD4 vss vss vss vss sg13_lv_nmos w=20u l=2u ng=1 m=1
 * gm/gds 5.2 (85 C) to 8.9 (-20 C) at VDS = 0.1 V; 24 um2 of gate against 60 um2 before
 XM6 out o1 vss vss sg13_lv_nmos w=120u l=0.2u ng=24 m=1
 
-* load as landed, 24 units of 16/1 um, 120 uA
+* load as in the first circuit, 24 units of 16/1 um, 120 uA
 XM7 out vbp vdd vdd sg13_lv_pmos w=384u l=1u ng=24 m=1
 
 * compensation and power-down switches as in the first circuit
