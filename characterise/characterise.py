@@ -158,7 +158,7 @@ xcr vc vc m 0 sg13_lv_nmos w=80u l=2u ng=4
 iref 0 vc {current}
 """,
 }
-STRUCTURE_CURRENTS_UA = [20, 30]
+STRUCTURE_CURRENTS_UA = [12, 20, 30]
 OUTPUT_V = [0.15, 0.2, 0.25, 0.3, 0.35, 0.4]
 STEP_V = 0.005
 

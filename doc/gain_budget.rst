@@ -149,7 +149,7 @@ libraries, and the table is committed beside its generator. What it shows for th
   the first circuit's conductance on ``o1`` (7.8 and 11.5 uS at ff_1p32V_85C). The self-cascode
   of the gain plan gains nothing below about 0.3 V on ``o1``: its long lower device has the
   lower VT, so the inner node sits 75 to 123 mV up and the composite needs more room than a plain
-  device. A low-voltage cascode that holds M4's drain at the diode's VGS puts 0.5 to 2.3 uS on
+  device. A low-voltage cascode that holds M4's drain at the diode's VGS puts 0.4 to 2.3 uS on
   ``o1`` at the voltages that the driver gives.
 * The 1/19 um rppd of the degeneration is 4.51 to 5.50 kohm over the corners, and the 32/32 um
   MIM Miller capacitor 1.39 to 1.70 pF.

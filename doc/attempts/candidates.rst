@@ -23,9 +23,9 @@ Figure                     First      Cand. 1    Cand. 2    Cand. 3
                            circuit
 ========================== ========== ========== ========== ==========
 Gain at 0.1 V, worst       32.5       33.6       40.1       51.0
-Gain at 0.6 V, worst       53.1       50.1       60.7       59.5
+Gain at 0.6 V, worst       53.1       50.1       62.2       59.5
 Gain at the top, worst     39.7       36.1       50.3       50.5
-Least s - m at 1.08 V      0.252      0.125      0.320      0.472
+Least s - m at 1.08 V      0.252      0.172      0.334      0.486
 Mirror pole (MHz)          15.5-18.1  30.9-36.2  45.8-56.6  45.8-56.6
 Offset sigma (mV)          1.13       about 1.4  about 2.0  about 1.9
 Supply current (uA)        204        204        209        209
@@ -46,9 +46,9 @@ from ``o1``. Only ``input_core`` changes.
 
 The structure table shows that this lead does not pay in this kit. The long lower device has a
 lower VT than the short upper one, so the inner node sits 75 to 123 mV above the degeneration
-instead of UT ln 9 (57 mV at 27 C), and the composite's VGS puts ``m`` at 0.41 to 0.47 V. The
+instead of UT ln 9 (57 mV at 27 C), and the composite's VGS puts ``m`` at 0.41 to 0.44 V. The
 composite needs ``o1`` above about 0.3 V before it beats the plain mirror. At the typical and slow
-corners it halves the mirror's conductance (2.2 to 2.7 uS against 3.2 to 4.4 uS), and at
+corners it halves the mirror's conductance (1.8 to 2.7 uS against 3.2 to 4.4 uS), and at
 ff_1p32V_85C, where ``o1`` is 0.27 to 0.34 V, it raises it to 11.7 and 18.4 uS in the middle and
 at the top of the range.
 
@@ -60,9 +60,9 @@ Input         Worst corner    First stage  Second stage  Sum
 VDD - 0.15 V  ff_1p32V_85C    15.7         20.4          36.1
 ============= =============== ============ ============= ======
 
-At 1.08 V ``s - m`` falls to 0.125 V at the bottom at ss_1p08V_m20C, below the 0.2 V that M2
-needs, so ``vg`` would have to rise by 0.08 V there, which the top margin at ss_1p08V_85C (0.236 V)
-could just give. ``s - o1`` and ``vdd - s`` are unchanged. The mirror pole rises to 31 to 36 MHz
+At 1.08 V ``s - m`` falls to 0.172 V at the bottom at ss_1p08V_m20C, below the 0.2 V that M2
+needs, so ``vg`` would have to rise by 0.03 V there, which the top margin at ss_1p08V_85C (0.236 V)
+can give. ``s - o1`` and ``vdd - s`` are unchanged. The mirror pole rises to 31 to 36 MHz
 with the smaller gate area (120 against 160 um2 a side) and the halved degeneration. The offset
 comes to about 1.4 mV: the composite carries 8/9 of its VT mismatch in the 80 um2 lower device,
 0.56 mV between the two composites and 1.0 mV at the well. Supply, power-down and wake do not
@@ -91,7 +91,7 @@ power-down ``vbp`` goes to vdd, which turns MPC off, and a new switch MPV holds 
 MPG holds ``vg``. ``vc`` becomes a port of ``bias_reference`` and ``input_core``, with a 30 fF wire
 load at the amplifier level.
 
-``vg`` need not be raised. With the degeneration gone ``m`` falls by about 0.1 V, to 0.15 to 0.27
+``vg`` need not be raised. With the degeneration gone ``m`` falls by about 0.1 V, to 0.15 to 0.26
 V, and ``o1`` stays the driver's VGS, so the replica of the first circuit keeps ``s - o1`` as it
 was and gives ``s - m`` more room. We did not use the hv NMOS as the cascode, although the table
 gives it up to 4 times the lv device's gm/gds at 0.15 to 0.2 V. Its VGS of about 0.7 V at
@@ -104,15 +104,15 @@ ff_1p32V_85C.
 Input         Worst corner    First stage  Second stage  Sum
 ============= =============== ============ ============= ======
 0.1 V         ff_1p32V_85C    37.5         2.6           40.1
-0.6 V         ss_1p08V_m20C   31.4         29.3          60.7
+0.6 V         ss_1p08V_m20C   32.9         29.3          62.2
 VDD - 0.15 V  ff_1p32V_85C    29.9         20.4          50.3
 ============= =============== ============ ============= ======
 
-The mirror's conductance on ``o1`` falls to 0.5 to 0.95 uS at the typical and slow corners and to
+The mirror's conductance on ``o1`` falls to 0.4 to 0.95 uS at the typical and slow corners and to
 0.9 to 2.3 uS at ff_1p32V_85C, so M1's gds1 now sets most of the first stage's output
-conductance. At 1.08 V ``s - m`` is 0.320 V at ss_1p08V_m20C and 0.452 V at ss_1p08V_85C at the
+conductance. At 1.08 V ``s - m`` is 0.334 V at ss_1p08V_m20C and 0.452 V at ss_1p08V_85C at the
 bottom, and ``s - o1`` (0.201 and 0.272 V) and ``vdd - s`` (0.329 and 0.236 V) are unchanged. The
-cascode has 0.09 to 0.12 V at ss_1p08V_m20C, where ``m`` is highest, and the structure table
+cascode has 0.10 to 0.13 V at ss_1p08V_m20C, where ``m`` is highest, and the structure table
 includes that.
 
 Without degeneration the mirror pole rises to 46 to 57 MHz. The unity-gain frequency is that of
@@ -131,8 +131,8 @@ At wake ``vc`` starts from vss and is charged by 5 uA into about 0.5 pF of gate,
 Until then MC4 is off and ``o1`` rises, which turns the driver on and holds ``out`` low as in
 power-down, so we expect the wake to grow by about 0.1 us.
 
-Rows it may miss. open_loop_gain is predicted 0.7 dB above its limit at ss_1p08V_m20C, inside
-the prediction's uncertainty. gain_over_range is missed at 0.1 V at every corner but
+Rows it may miss. open_loop_gain is predicted 2.2 dB above its limit at ss_1p08V_m20C and 2.5 dB
+above it elsewhere, which is about the prediction's uncertainty. gain_over_range is missed at 0.1 V at every corner but
 ss_1p08V_m20C (40.1 dB at ff_1p32V_85C, 41.1 at ss_1p08V_85C, 45.7 at tt_1p20V_27C). The bound there
 is the second stage at VDS = 0.1 V: the driver at 2 to 3 uA per square is in triode, and the
 pair alone stops the first stage at 37 to 41 dB.
@@ -166,10 +166,10 @@ Input         Worst corner    First stage  Second stage  Sum
 VDD - 0.15 V  ff_1p32V_85C    30.0         20.5          50.5
 ============= =============== ============ ============= ======
 
-At 1.08 V ``s - o1`` is 0.28 V at the bottom at every corner, ``s - m`` is 0.472 V at
+At 1.08 V ``s - o1`` is 0.28 V at the bottom at every corner, ``s - m`` is 0.486 V at
 ss_1p08V_m20C and 0.490 V at ss_1p08V_85C, and ``vdd - s`` at the top is 0.177 V at
 ss_1p08V_m20C and 0.198 V at ss_1p08V_85C. The top margin is what limits a larger ``s - o1``. The
-cascode has 0.16 to 0.19 V at ss_1p08V_m20C and 0.11 to 0.19 V at ff_1p32V_85C.
+cascode has 0.18 to 0.21 V at ss_1p08V_m20C and 0.11 to 0.19 V at ff_1p32V_85C.
 
 The mirror pole is that of candidate 2, 46 to 57 MHz. The unity-gain frequency at 0.1 V input
 rises at the fast hot corner, from 10.7 MHz to about 15 MHz, because the second stage now has
@@ -187,7 +187,7 @@ on ``vg``, so the wake may take 0.1 to 0.3 us longer at ss_1p08V_m20C than today
 of candidate 2's 0.1 us, which still leaves room under 2 us. The wells double in area, so their
 estimated wire loads grow from 0.22 to about 0.35 pF each.
 
-Rows it may miss. open_loop_gain is predicted 0.5 dB short at ff_1p32V_85C (59.5 dB) and 2 to 3
+Rows it may miss. open_loop_gain is predicted 0.5 dB short at ff_1p32V_85C (59.5 dB) and 2 to 4
 dB above the limit elsewhere. gain_over_range is predicted 0.5 to 1.0 dB above its limit at
 ff_1p32V_85C. Both are inside the prediction's uncertainty. The bounds that would then limit it
 are at the fast hot corner: the stack under ``o1`` (the driver's VGS of 0.26 to 0.34 V over ``m``
@@ -199,7 +199,7 @@ Choice for the build
 --------------------
 
 Candidate 1 is refuted by the structure table and is not proposed. Candidate 2 meets the gain at
-0.6 V on paper and leaves the bottom of the range to the output stage. Candidate 3 is the only
+0.6 V on paper by 2 dB and leaves the bottom of the range to the output stage. Candidate 3 is the only
 one predicted near both rows at every corner, and it is the one we propose to build, with
 candidate 2 as the step that isolates the cascode. Its weak points are both at ff_1p32V_85C, and
 the first runs of the build should be the range and loop benches there. The mirror pole reaches
