@@ -167,7 +167,7 @@ VDD - 0.15 V  ff_1p32V_85C    30.0         20.5          50.5
 ============= =============== ============ ============= ======
 
 At 1.08 V ``s - o1`` is 0.28 V at the bottom at every corner, ``s - m`` is 0.486 V at
-ss_1p08V_m20C and 0.490 V at ss_1p08V_85C, and ``vdd - s`` at the top is 0.177 V at
+ss_1p08V_m20C and 0.493 V at ss_1p08V_85C, and ``vdd - s`` at the top is 0.177 V at
 ss_1p08V_m20C and 0.198 V at ss_1p08V_85C. The top margin is what limits a larger ``s - o1``. The
 cascode has 0.18 to 0.21 V at ss_1p08V_m20C and 0.11 to 0.19 V at ff_1p32V_85C.
 
