@@ -8,7 +8,7 @@ CORE_CONFIG := signoff/input_core.toml
 TYPICAL := tt_1p20V_27C
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists layout rules test unit signoff frame picture clean
+.PHONY: all setup netlists layout rules test unit signoff frame picture characterise budget predict clean
 
 all: netlists layout
 
@@ -54,6 +54,19 @@ signoff: setup netlists layout
 # the main job: the frame sequence of the whole buffer at the typical corner
 frame: setup netlists build/input_core.gds
 	signoff sim $(CONFIG) frame --corner $(TYPICAL)
+
+# device table for sizing: single-device sweeps at the specification's corners
+characterise: setup
+	python3 characterise/characterise.py
+
+# device conductances of both stages at three inputs and every corner, on the schematic
+CORNERS := tt_1p20V_27C,ss_1p08V_m20C,ss_1p08V_85C,ff_1p32V_85C
+budget: setup netlists
+	signoff sim $(CONFIG) gain_budget --corner $(CORNERS) --schematic
+
+# paper predictions of the gain candidates from the budget's operating points and the device table
+predict: budget
+	python3 doc/attempts/predict.py
 
 clean:
 	rm -rf build
