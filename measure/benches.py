@@ -36,17 +36,20 @@ def range_bench(folder):
     points = values.get("point", [])
     if not points:
         raise BenchError("results.txt has no point")
-    check_reference([(rx, vsr) for _, _, _, _, rx, vsr in points])
+    # columns: vin, s, o1, m, vdd, and the two ends of the reference's resistor
+    if any(len(point) != 7 for point in points):
+        raise BenchError("a point in results.txt does not hold vin, s, o1, m, vdd and the reference's two ends")
+    check_reference([(rx, vsr) for *_, rx, vsr in points])
     inputs = numpy.array([point[0] for point in points])
-    vdd = points[0][3]
+    vdd = points[0][4]
     top = vdd - TOP_BELOW_VDD_V
     if abs(inputs.min() - BOTTOM_V) > 1e-6 or abs(inputs.max() - top) > 1e-6:
         raise BenchError(f"the sweep runs from {inputs.min():.4f} V to {inputs.max():.4f} V, not {BOTTOM_V} V to {top:.4f} V")
     if numpy.diff(numpy.sort(inputs)).max() > STEP_MAX_V + 1e-9:
         raise BenchError(f"the sweep has a step wider than {1000 * STEP_MAX_V:g} mV")
     gains, margins, loading = [], [], []
-    print("range: vin (V), s - o1 (V), vdd - s (V), gain (dB), phase margin (deg), voltage injection alone (dB)")
-    for k, (vin, s, o1, vdd_point, _, _) in enumerate(points):
+    print("range: vin (V), s - o1 (V), s - m (V), vdd - s (V), gain (dB), phase margin (deg), voltage injection alone (dB)")
+    for k, (vin, s, o1, m, vdd_point, _, _) in enumerate(points):
         voltage_run = read_table(folder, f"range_voltage_{k}", 6)
         frequency, ratio = loop.return_ratio(voltage_run, read_table(folder, f"range_current_{k}", 3))
         gain, _, margin = loop.figures(frequency, ratio)
@@ -54,11 +57,13 @@ def range_bench(folder):
         gains.append(gain)
         margins.append(margin)
         loading.append(alone - gain)
-        print(f"range: {vin:.4f} {s - o1:.4f} {vdd_point - s:.4f} {gain:.2f} {margin:.2f} {alone:.2f}")
+        print(f"range: {vin:.4f} {s - o1:.4f} {s - m:.4f} {vdd_point - s:.4f} {gain:.2f} {margin:.2f} {alone:.2f}")
     show("gain_min_db", min(gains))
     show("pm_min_deg", min(margins))
-    show("s_minus_o1_min_v", min(s - o1 for _, s, o1, _, _, _ in points))
-    show("vdd_minus_s_min_v", min(vdd_point - s for _, s, _, vdd_point, _, _ in points))
+    show("s_minus_o1_min_v", min(s - o1 for _, s, o1, *_ in points))
+    show("s_minus_m_min_v", min(s - m for _, s, _, m, *_ in points))
+    show("drain_margin_min_v", min(s - max(o1, m) for _, s, o1, m, *_ in points))
+    show("vdd_minus_s_min_v", min(vdd_point - s for _, s, _, _, vdd_point, _, _ in points))
     show("probe_loading_max_db", max(loading))
 
 
@@ -104,8 +109,10 @@ def wake_bench(folder):
     check_reference(values["reference"])
     final, target = values["final"][0]
     start, stop = values["window"][0]
-    times = settled(folder, read_table(folder, "wake.txt", 2), [("wake", start, stop, final, target)])
+    table = read_table(folder, "wake.txt", 2)
+    times = settled(folder, table, [("wake", start, stop, final, target)])
     show("settle_us", 1e6 * times["wake"])
+    show("overshoot_mv", 1000 * settling.overshoot(table[:, 0], table[:, 1], final, start, stop))
 
 
 def startup_bench(folder):
@@ -129,10 +136,18 @@ def frame_bench(folder):
         if round(level, 6) not in finals:
             raise BenchError(f"no final value was simulated for an input of {level} V")
         events.append((f"event_{k}", start, stop, *finals[round(level, 6)]))
-    times = settled(folder, read_table(folder, "frame.txt", 2), events)
-    for (name, start, _, _, target), seconds in zip(events, times.values()):
-        print(f"frame: from {1e6 * start:.2f} us to {target:.4f} V, settled in {1e6 * seconds:.3f} us")
+    table = read_table(folder, "frame.txt", 2)
+    times = settled(folder, table, events)
+    overshoots = []
+    for (name, start, stop, final, target), seconds in zip(events, times.values()):
+        passed = settling.overshoot(table[:, 0], table[:, 1], final, start, stop)
+        overshoots.append(passed)
+        print(f"frame: from {1e6 * start:.2f} us to {target:.4f} V, settled in {1e6 * seconds:.3f} us, "
+              f"overshoot {1000 * passed:.1f} mV")
     show("settle_max_us", 1e6 * max(times.values()))
+
+    # the first event is the wake, which the wake bench judges; the rest are the input's steps
+    show("step_overshoot_max_mv", 1000 * max(overshoots[1:]))
 
 
 def noise_bench(folder):

@@ -32,3 +32,15 @@ def settling_time(time, value, final, start, stop):
     k = outside[-1]
     share = (error[k] - BAND_V) / (error[k] - error[k + 1])
     return times[k] + share * (times[k + 1] - times[k]) - start
+
+
+def overshoot(time, value, final, start, stop):
+    """Volts that the output passes its final value by, in the direction of the step, between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 2:
+        raise BenchError(f"the run has fewer than two points between {start:g} s and {stop:g} s")
+    values = value[inside]
+    step = final - values[0]
+    if abs(step) <= BAND_V:
+        raise BenchError(f"the output starts {1000 * abs(step):.2f} mV from its final value at {start:g} s, so the step has no direction")
+    return max(0.0, float(numpy.max(numpy.sign(step) * (values - final))))

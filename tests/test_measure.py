@@ -7,7 +7,7 @@ import numpy
 import pytest
 
 from measure import loop, settling
-from measure.benches import frame_bench, loop_bench, range_bench
+from measure.benches import frame_bench, loop_bench, range_bench, wake_bench
 from measure.runs import BenchError, check_log, check_reference, read_results
 
 CASES = Path(__file__).parent / "cases"
@@ -31,8 +31,9 @@ def known_figures():
 
 # Loop gain
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 def test_loop_of_known_circuit(tmp_path):
+    # A missing simulator fails this test: a check that can't run is no pass.
+    assert shutil.which("ngspice"), "ngspice is not on PATH"
     shutil.copy(CASES / "loop_known.sp", tmp_path)
     subprocess.run(["ngspice", "-b", "loop_known.sp"], cwd=tmp_path, check=True, capture_output=True)
     voltage = numpy.loadtxt(tmp_path / "loop_voltage.txt")
@@ -111,17 +112,34 @@ def write_run(folder, results, log="Doing analysis at TEMP = 27\n"):
     return folder
 
 
-def frame_folder(tmp_path, taus):
-    """A frame run whose four events settle with the given time constants."""
+def ringing(time, start, before, final, damping, frequency_hz):
+    """A second-order step from before to final at start, which passes final by
+    (final - before) exp(-pi damping / sqrt(1 - damping**2))."""
+    after = numpy.maximum(time - start, 0)
+    decay = damping * 2 * numpy.pi * frequency_hz
+    damped = 2 * numpy.pi * frequency_hz * numpy.sqrt(1 - damping ** 2)
+    shape = numpy.exp(-decay * after) * (numpy.cos(damped * after) + decay / damped * numpy.sin(damped * after))
+    return numpy.where(time < start, before, final - (final - before) * shape)
+
+
+def peak(step, damping):
+    return abs(step) * numpy.exp(-numpy.pi * damping / numpy.sqrt(1 - damping ** 2))
+
+
+def frame_folder(tmp_path, taus, dampings=(None,) * 4):
+    """A frame run whose four events settle with the given time constants, or ring with the given damping."""
     time = numpy.linspace(0, 12e-6, 120001)
     levels = [0.6, 0.1, 1.05, 0.6]
     value = numpy.zeros_like(time)
     previous = 0.0
     results = "reference 0.11 0.003\n"
-    for k, (level, tau) in enumerate(zip(levels, taus)):
+    for k, (level, tau, damping) in enumerate(zip(levels, taus, dampings)):
         start = 3e-6 * k
         part = time >= start
-        value[part] = level - (level - previous) * numpy.exp(-(time[part] - start) / tau)
+        if damping is None:
+            value[part] = level - (level - previous) * numpy.exp(-(time[part] - start) / tau)
+        else:
+            value[part] = ringing(time[part], start, previous, level, damping, 1 / (2 * numpy.pi * tau))
         previous = level
         results += f"event {start} {start + 3e-6} {level}\n"
     for level in (0.6, 0.1, 1.05):
@@ -134,25 +152,78 @@ def frame_folder(tmp_path, taus):
 @pytest.mark.parametrize("taus, slowest", [((50e-9, 200e-9, 50e-9, 50e-9), 1), ((50e-9, 50e-9, 50e-9, 200e-9), 3)])
 def test_frame_takes_the_slowest_event(tmp_path, capsys, taus, slowest):
     frame_bench(frame_folder(tmp_path, taus))
-    printed = capsys.readouterr().out
-    figure = float(printed.split("settle_max_us = ")[1])
+    figure = printed_figure(capsys.readouterr().out, "settle_max_us")
     step = [0.6, 0.5, 0.95, 0.45][slowest]
     assert figure == pytest.approx(200e-3 * numpy.log(step / settling.BAND_V), rel=0.02)
 
 
-def range_folder(tmp_path, gains, reference=0.11, log="Doing analysis\n"):
+# the wake rings the most, then a falling step, then a rising one, and the reverse
+@pytest.mark.parametrize("dampings, largest", [((0.3, 0.7, 0.5, None), 2), ((0.3, None, 0.7, 0.5), 3)])
+def test_frame_takes_the_largest_step_overshoot(tmp_path, capsys, dampings, largest):
+    frame_bench(frame_folder(tmp_path, (50e-9,) * 4, dampings))
+    printed = capsys.readouterr().out
+    step = [0.6, -0.5, 0.95, -0.45][largest]
+    assert printed_figure(printed, "step_overshoot_max_mv") == pytest.approx(1000 * peak(step, 0.5), rel=0.01)
+    assert printed_figure(printed, "settle_max_us") < 3
+
+
+def test_overshoot_of_a_rising_and_a_falling_step():
+    time = numpy.linspace(0, 5e-6, 50001)
+    for before, final in ((0.1, 1.05), (1.05, 0.1)):
+        value = ringing(time, 1e-6, before, final, 0.4, 2e6)
+        passed = settling.overshoot(time, value, final, 1e-6, 5e-6)
+        assert passed == pytest.approx(peak(final - before, 0.4), rel=0.01)
+
+
+def test_overshoot_of_an_exponential_is_none():
+    time, value = exponential(1e-6, 0.6, 0.5, 100e-9, 5e-6)
+    assert settling.overshoot(time, value, 0.6, 1e-6, 5e-6) == pytest.approx(0, abs=1e-9)
+
+
+def test_overshoot_needs_a_step():
+    time = numpy.linspace(0, 5e-6, 501)
+    with pytest.raises(BenchError):
+        settling.overshoot(time, numpy.full_like(time, 0.6), 0.6, 1e-6, 5e-6)
+
+
+def wake_folder(tmp_path, damping, columns=2):
+    time = numpy.linspace(0, 2.7e-6, 27001)
+    value = ringing(time, 200e-9, 0.0, 0.6, damping, 3e6)
+    folder = write_run(tmp_path / "wake", "final 0.6 0.6\nreference 0.11 0.003\nwindow 200e-9 2.7e-6\nreference 0.11 0.003\n")
+    numpy.savetxt(folder / "wake.txt", numpy.column_stack([time, value] + [value] * (columns - 2)))
+    return folder
+
+
+def test_wake_overshoot(tmp_path, capsys):
+    wake_bench(wake_folder(tmp_path, 0.6))
+    assert printed_figure(capsys.readouterr().out, "overshoot_mv") == pytest.approx(1000 * peak(0.6, 0.6), rel=0.01)
+
+
+def test_wake_refuses_a_garbled_waveform(tmp_path, capsys):
+    with pytest.raises(BenchError):
+        wake_bench(wake_folder(tmp_path, 0.6, columns=3))
+    assert "overshoot_mv" not in capsys.readouterr().out
+
+
+def range_folder(tmp_path, gains, reference=0.11, log="Doing analysis\n", drains=None):
+    """A range run; drains gives (s, o1, m) at each point, by default 0.6, 0.35 and 0.3 V."""
     inputs = numpy.linspace(0.1, 1.05, len(gains))
+    drains = drains or [(0.6, 0.35, 0.3)] * len(gains)
     frequency = numpy.logspace(0, 9, 361)
     results = ""
     folder = tmp_path / "range"
-    for k, (vin, gain) in enumerate(zip(inputs, gains)):
-        results += f"point {vin} 0.6 0.35 1.2 {reference} 0.003\n"
+    for k, (vin, gain, (s, o1, m)) in enumerate(zip(inputs, gains, drains)):
+        results += f"point {vin} {s} {o1} {m} 1.2 {reference} 0.003\n"
         voltage, current = synthetic_runs(frequency, gain / (1 + 1j * frequency / 1e4), 1e3, 1e6)
         folder.mkdir(parents=True, exist_ok=True)
         numpy.savetxt(folder / f"range_voltage_{k}", voltage)
         numpy.savetxt(folder / f"range_current_{k}", current)
     write_run(folder, results, log)
     return folder
+
+
+def printed_figure(printed, name):
+    return float(printed.split(f"{name} = ")[1].split()[0])
 
 
 @pytest.mark.parametrize("gains, least", [([300] + [1000] * 19, 300), ([1000] * 19 + [300], 300)])
@@ -173,6 +244,38 @@ def test_range_refuses_a_stalled_reference(tmp_path, capsys):
     with pytest.raises(BenchError):
         range_bench(range_folder(tmp_path, [1000] * 20, reference=0.004))
     assert "gain_min_db" not in capsys.readouterr().out
+
+
+def test_range_prints_both_drain_margins(tmp_path, capsys):
+    range_bench(range_folder(tmp_path, [1000] * 20))
+    printed = capsys.readouterr().out
+    assert printed_figure(printed, "s_minus_o1_min_v") == pytest.approx(0.25)
+    assert printed_figure(printed, "s_minus_m_min_v") == pytest.approx(0.3)
+    assert printed_figure(printed, "drain_margin_min_v") == pytest.approx(0.25)
+    assert "range: 0.1000 0.2500 0.3000 0.6000" in printed
+
+
+# the least margin lies at the mirror diode in one order and at o1 in the other
+@pytest.mark.parametrize("drains, least", [
+    ([(0.6, 0.35, 0.3)] * 10 + [(0.55, 0.3, 0.38)] + [(0.6, 0.35, 0.3)] * 9, 0.17),
+    ([(0.6, 0.35, 0.3)] * 10 + [(0.55, 0.38, 0.3)] + [(0.6, 0.35, 0.3)] * 9, 0.17),
+    ([(0.55, 0.3, 0.38)] + [(0.6, 0.35, 0.3)] * 18 + [(0.5, 0.32, 0.3)], 0.17),
+    ([(0.5, 0.32, 0.3)] + [(0.6, 0.35, 0.3)] * 18 + [(0.55, 0.3, 0.38)], 0.17),
+])
+def test_range_takes_the_least_drain_margin(tmp_path, capsys, drains, least):
+    range_bench(range_folder(tmp_path, [1000] * 20, drains=drains))
+    assert printed_figure(capsys.readouterr().out, "drain_margin_min_v") == pytest.approx(least)
+
+
+def test_range_refuses_a_point_without_the_mirror_node(tmp_path, capsys):
+    folder = range_folder(tmp_path, [1000] * 20)
+    lines = (folder / "results.txt").read_text().splitlines()
+    words = lines[3].split()
+    lines[3] = " ".join(words[:4] + words[5:])
+    (folder / "results.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError):
+        range_bench(folder)
+    assert "drain_margin_min_v" not in capsys.readouterr().out
 
 
 def test_range_refuses_a_sweep_short_of_the_top(tmp_path):
