@@ -6,7 +6,7 @@ NETLISTS := $(LEAVES:%=build/%.spice)
 CONFIG := signoff/follower.toml
 TYPICAL := tt_1p20V_27C
 
-.PHONY: all setup netlists test unit signoff frame clean
+.PHONY: all setup netlists test unit signoff frame crossings clean
 
 all: netlists
 
@@ -36,6 +36,10 @@ signoff: setup netlists
 # the main job: the frame sequence of the whole buffer at the typical corner
 frame: setup netlists
 	signoff sim $(CONFIG) frame --corner $(TYPICAL)
+
+# the short benches at the corner crossings, outside CI; writes crossings/record.txt
+crossings: setup netlists
+	crossings/record.sh
 
 clean:
 	rm -rf build
