@@ -131,6 +131,8 @@ def frame_bench(folder):
     check_reference(values["reference"])
     # each final line holds the output and the input pin of the enabled operating point, and the source's level
     finals = {round(level, 6): (final, pin) for final, pin, level in values["final"]}
+    if len(values.get("event", [])) < 2:
+        raise BenchError("results.txt holds no input step after the wake")
     events = []
     for k, (start, stop, level) in enumerate(values["event"]):
         if round(level, 6) not in finals:

@@ -175,6 +175,25 @@ def test_overshoot_of_a_rising_and_a_falling_step():
         assert passed == pytest.approx(peak(final - before, 0.4), rel=0.01)
 
 
+# the larger excursion comes first in one order and last in the other
+@pytest.mark.parametrize("peaks", [(0.03, 0.01), (0.01, 0.03)])
+def test_overshoot_takes_the_largest_excursion(peaks):
+    time = numpy.linspace(0, 4e-6, 4001)
+    value = numpy.interp(time, [0, 1e-6, 1.5e-6, 2e-6, 2.5e-6, 3e-6, 4e-6],
+                         [0.1, 1.05, 1.05 + peaks[0], 1.05, 1.05 + peaks[1], 1.05, 1.05])
+    assert settling.overshoot(time, value, 1.05, 0.5e-6, 4e-6) == pytest.approx(0.03, abs=1e-6)
+
+
+def test_frame_refuses_a_run_without_steps(tmp_path, capsys):
+    folder = frame_folder(tmp_path, (50e-9,) * 4)
+    lines = [line for line in (folder / "results.txt").read_text().splitlines() if not line.startswith("event 3e-06")
+             and not line.startswith("event 6e-06") and not line.startswith("event 9e-06")]
+    (folder / "results.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(BenchError):
+        frame_bench(folder)
+    assert "step_overshoot_max_mv" not in capsys.readouterr().out
+
+
 def test_overshoot_of_an_exponential_is_none():
     time, value = exponential(1e-6, 0.6, 0.5, 100e-9, 5e-6)
     assert settling.overshoot(time, value, 0.6, 1e-6, 5e-6) == pytest.approx(0, abs=1e-9)
