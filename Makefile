@@ -8,7 +8,7 @@ CORE_CONFIG := signoff/input_core.toml
 TYPICAL := tt_1p20V_27C
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all setup netlists layout rules test unit signoff frame picture characterise budget predict clean
+.PHONY: all setup netlists layout rules test unit signoff frame picture characterise budget predict crossings clean
 
 all: netlists layout
 
@@ -67,6 +67,10 @@ budget: setup netlists
 # paper predictions of the gain candidates from the budget's operating points and the device table
 predict: budget
 	python3 doc/attempts/predict.py
+
+# the short benches at the corner crossings, outside CI; writes crossings/record.txt
+crossings: setup netlists
+	crossings/record.sh
 
 clean:
 	rm -rf build
