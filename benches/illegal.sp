@@ -1,4 +1,4 @@
-* Supply current in the two illegal pin states, en = pd = 0 and en = pd = 1, from transients
+* Supply current and the pair's forward bias in the two illegal pin states, en = pd = 0 and en = pd = 1
 
 .include ../spice/follower.spice
 
@@ -24,6 +24,7 @@ xwire out 0 cparasitic c=200f
 tran 1n 2u 0 10n
 meas tran supply_low avg i(vdd) from=1u to=2u
 echo "both_low $&supply_low" > results.txt
+wrdata both_low.txt v(xdut.xamp.xcore.s) v(xdut.xamp.o1) v(xdut.xamp.xcore.m) v(in) v(out)
 
 alterparam en_level=1
 alterparam pd_level=1
@@ -31,4 +32,5 @@ reset
 tran 1n 2u 0 10n
 meas tran supply_high avg i(vdd) from=1u to=2u
 echo "both_high $&supply_high" >> results.txt
+wrdata both_high.txt v(xdut.xamp.xcore.s) v(xdut.xamp.o1) v(xdut.xamp.xcore.m) v(in) v(out)
 .endc

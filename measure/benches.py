@@ -76,13 +76,18 @@ def supply_bench(folder):
     show("idd_ua", -1e6 * single(values, "supply"))
 
 
+def forward_bias(folder, name):
+    """Largest forward voltage of the pair's p+ nodes against their wells over a run."""
+    # columns: time and value of s, o1, m, in and out, the pair's p+ nodes and its wells
+    table = read_table(folder, name, 10)
+    s, o1, m, vin, out = (table[:, column] for column in (1, 3, 5, 7, 9))
+    return numpy.max([s - vin, o1 - vin, s - out, m - out])
+
+
 def sleep_bench(folder):
     check_log(folder)
     values = read_results(folder)
-    # columns: time and value of s, o1, m, in and out, the pair's p+ nodes and its wells
-    table = read_table(folder, "sleep.txt", 10)
-    s, o1, m, vin, out = (table[:, column] for column in (1, 3, 5, 7, 9))
-    forward = numpy.max([s - vin, o1 - vin, s - out, m - out])
+    forward = forward_bias(folder, "sleep.txt")
     show("idd_na", -1e9 * single(values, "supply"))
     show("forward_max_mv", 1000 * forward)
 
@@ -204,7 +209,8 @@ def stage_gains(pair, mirror, output):
 def mirror_pole(pole):
     """gm3 / (1 + gm3 R3) over the gate capacitances of M3 and M4 and the drain capacitances on m."""
     _, gm3, r3, *capacitances = pole
-    if min(gm3, r3) <= 0 or len(capacitances) != 4:
+    # an undegenerated diode has r3 = 0
+    if gm3 <= 0 or r3 < 0 or len(capacitances) != 4:
         raise BenchError("the mirror's pole line is not gm3, R3 and four capacitances")
     return gm3 / (1 + gm3 * r3) / (2 * numpy.pi * sum(map(abs, capacitances)))
 
@@ -242,8 +248,11 @@ def gain_budget_bench(folder):
 def illegal_bench(folder):
     check_log(folder)
     values = read_results(folder)
+    low, high = forward_bias(folder, "both_low.txt"), forward_bias(folder, "both_high.txt")
     show("idd_both_low_na", -1e9 * single(values, "both_low"))
     show("idd_both_high_na", -1e9 * single(values, "both_high"))
+    show("forward_both_low_mv", 1000 * low)
+    show("forward_both_high_mv", 1000 * high)
 
 
 BENCHES = {

@@ -46,7 +46,11 @@ def core_instances(folder):
 def core_roles(folder):
     """{instance: role} for every device of the input core; dummies are 'dummy'."""
     roles, chained = {}, []
-    for name, model, nets in core_instances(folder):
+    instances = core_instances(folder)
+    # a composite diode's lower device hangs from the inner node of the device that joins m to its gate
+    diode_inner = {net for _, model, nets in instances if model == "sg13_lv_nmos" and nets[1] == "m" and "m" in (nets[0], nets[2])
+                   for net in (nets[0], nets[2])} - {"m", "vss"}
+    for name, model, nets in instances:
         if len(set(nets)) == 1:
             roles[name] = "dummy"
         elif model == "sg13_lv_pmos" and nets[3] == "inp":
@@ -55,9 +59,13 @@ def core_roles(folder):
             roles[name] = "M2"
         elif model == "sg13_lv_pmos" and nets[1] == "vbp":
             roles[name] = "MT"
-        elif model == "sg13_lv_nmos" and "r3" in (nets[0], nets[2]):
+        elif model == "sg13_lv_nmos" and nets[1] == "pd":
+            roles[name] = "MSD"
+        elif model == "sg13_lv_nmos" and nets[1] == "vc":
+            roles[name] = "MC4"
+        elif model == "sg13_lv_nmos" and nets[1] == "m" and ({nets[0], nets[2]} & ({"m", "r3"} | diode_inner)):
             roles[name] = "M3"
-        elif model == "sg13_lv_nmos" and "r4" in (nets[0], nets[2]):
+        elif model == "sg13_lv_nmos" and nets[1] == "m":
             roles[name] = "M4"
         elif model == "rppd" and "r3" in nets[:2]:
             roles[name] = "R3"

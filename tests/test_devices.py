@@ -27,6 +27,20 @@ def test_roles_of_schematic_core():
     }
 
 
+def test_roles_of_cascoded_core():
+    roles = devices.core_roles(CASES / "cascode")
+    assert roles == {
+        "xmt": "MT", "xm1": "M1", "xm2": "M2", "xm3": "M3", "xm4": "M4", "xmc4": "MC4", "xmsd": "MSD", "xmd3": "dummy",
+    }
+
+
+def test_roles_of_self_cascode_core():
+    roles = devices.core_roles(CASES / "self_cascode")
+    assert roles == {
+        "xmt": "MT", "xm1": "M1", "xm2": "M2", "xm3u": "M3", "xm3l": "M3", "xm4u": "M4", "xm4l": "M4",
+    }
+
+
 def test_missing_netlist_fails(tmp_path):
     with pytest.raises(BenchError):
         devices.core_roles(tmp_path)
