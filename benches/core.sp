@@ -3,12 +3,14 @@
 .param vin=0.6
 .param split=0
 
-* Bias as the closed-loop follower sets it at 0.6 V input and tt_1p20V_27C: vbp and vg from the
-* reference, and o1 where the output stage holds it (the driver's gate). The three values are read
-* from the follower's operating point with this core extracted; the row runs at that corner only.
+* Bias as the closed-loop follower sets it at 0.6 V input and tt_1p20V_27C: vbp, vg and vc from the
+* reference, and o1 where the output stage holds it (the driver's gate). The four values are read
+* from the follower's operating point on the schematic, since the cascoded core is not drawn yet;
+* the row runs at that corner only.
 .param vbp_level=0.7801
-.param vg_level=0.3245
-.param o1_level=0.3261
+.param vg_level=0.4240
+.param vc_level=0.3712
+.param o1_level=0.3803
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -16,7 +18,10 @@ Vbp vbp_source 0 {vbp_level}
 Rbp vbp_source vbp 1k
 Vg vg_source 0 {vg_level}
 Rg vg_source vg 1k
+Vc vc_source 0 {vc_level}
+Rc vc_source vc 1k
 Vo1 o1 0 {o1_level}
+Vpd pd 0 0
 
 * both wells at vin, split by the differential step that measures the bulk transconductance
 Vinp inp_source 0 {vin + split / 2}
@@ -24,7 +29,7 @@ Rinp inp_source inp 1k
 Vinn inn_source 0 {vin - split / 2}
 Rinn inn_source inn 1k
 
-xcore vdd 0 inp inn vg vbp o1 input_core
+xcore vdd 0 inp inn vg vbp o1 vc pd input_core
 
 .control
 op

@@ -1,8 +1,8 @@
 * Amplifier: the three leaf cells and the estimated wire loads between them
 
 .subckt amplifier vdd vss inp inn out en pd
-xbias vdd vss en pd vbp vg bias_reference
-xcore vdd vss inp inn vg vbp o1 input_core
+xbias vdd vss en pd vbp vg vc bias_reference
+xcore vdd vss inp inn vg vbp o1 vc pd input_core
 xout vdd vss o1 out vbp pd output_stage
 
 * input wells
@@ -23,4 +23,6 @@ xwell_inn inn vss cparasitic c=210f
 xwire_vbp vbp vss cparasitic c=50f
 * out runs from the driver and load to the pin and back to the inn well, about 200 um of wide Metal3
 xwire_out out vss cparasitic c=40f
+* vc runs beside vg from the reference to the mirror row, about 150 um of Metal2
+xwire_vc vc vss cparasitic c=30f
 .ends

@@ -1,0 +1,52 @@
+# usage: python3 output_stage.py start|a6 OUTPUT.sch (the output stage is a6)
+import sys
+from sch import Sheet
+
+variant, out = sys.argv[1], sys.argv[2]   # start, a6
+sh = Sheet()
+
+# rails
+sh.wire((100, -700), (1100, -700))
+sh.wire((100, 0), (1100, 0))
+sh.port("iopin", "vdd", 100, -700, 0, 1)
+sh.port("iopin", "vss", 100, 0, 0, 1)
+
+# load and driver
+m7 = sh.mos("p", "M7", 700, -600, "384u", "1u", 24, note="Load, 24 units of the reference's 16/1 um PMOS, 120 uA", note_at=(760, -630))
+sh.wire(m7["s"], (720, -700))
+sh.wire(m7["g"], (600, -600))
+sh.port("ipin", "vbp", 600, -600)
+sh.label("vdd", *m7["b"], 0, 1)
+if variant == "a6":
+    m6 = sh.mos("n", "M6", 700, -200, "140u", "0.13u", 28, note="Driver 140/0.13 um in 5 um fingers, 0.8 uA a square: weak inversion at VDS = 0.1 V, and the halo keeps o1 near 0.3 V at the fast hot corner", note_at=(760, -170))
+else:
+    m6 = sh.mos("n", "M6", 700, -200, "60u", "1u", 12, note="Driver 60/1 um at 120 uA", note_at=(760, -170))
+sh.wire(m7["d"], m6["d"])
+sh.wire(m6["s"], (720, 0))
+sh.label("vss", *m6["b"], 0, 1)
+sh.wire((720, -400), (1000, -400))
+sh.port("opin", "out", 1000, -400)
+
+# compensation, o1 to out through Rz and Cc
+sh.port("ipin", "o1", 200, -200)
+sh.wire((200, -200), m6["g"])
+rz = sh.res("RZ", 400, -480, "20u", note="Nulling resistor, about 5.4 kohm", note_at=(200, -560))
+cc = sh.cap("CC", 560, -480, "32u", "32u", note="MIM Miller capacitor, about 1.5 pF", note_at=(460, -380))
+sh.wire((400, -200), rz["m"])
+sh.wire(rz["p"], (400, -540), (560, -540), cc["p"])
+sh.wire(cc["m"], (560, -400), (720, -400))
+
+# power-down holds
+mh = sh.mos("n", "MH", 900, -200, "2u", "0.13u", 1, note="Holds out at vss on pd", note_at=(940, -170))
+sh.wire((920, -400), mh["d"])
+sh.wire(mh["s"], (920, 0))
+sh.label("vss", *mh["b"], 0, 1)
+sh.label("pd", *mh["g"])
+mo = sh.mos("n", "MO", 260, -100, "1u", "0.13u", 1, flip=True, note="Holds o1 at vss on pd, driver off", note_at=(120, -60))
+sh.wire((240, -200), mo["d"])
+sh.wire(mo["s"], (240, 0))
+sh.label("vss", *mo["b"], 0, 0)
+sh.wire(mo["g"], (320, -100))
+sh.port("ipin", "pd", 320, -100, 2, 0)
+
+sh.write(out, ["vdd", "vss", "o1", "out", "vbp", "pd"])
