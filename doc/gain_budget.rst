@@ -211,3 +211,76 @@ therefore at 1.0 to 2.3 times the unity-gain frequency, not the 4 times that the
 every candidate, and its phase margin of 63 degrees or more rests on the doublet's zero at twice
 the pole. Undegenerated, the same mirror would reach 45 to 57 MHz, but its share of the
 offset at the well would grow from about 0.5 to 1.7 mV.
+
+Gain attempts 4 to 6
+~~~~~~~~~~~~~~~~~~~~
+
+Each attempt below is a patch against the circuit above, recorded by ``doc/attempts/record.sh``
+with every bench at the four corners on the schematic netlists. The stage gains come from the
+``gain_budget`` bench of the same record. For a cascoded or self-cascode mirror the bench takes
+the device on ``o1`` (MC4, or the upper half M4U) as the mirror output and the output resistance
+of the device below it (M4, or the lower half M4L) as its degeneration, which is the exact form of
+a cascode's output conductance. An undegenerated diode enters the mirror pole with R3 = 0. In
+every attempt the two stages add up to the ``loop`` bench's gain at 0.6 V within 0.2 dB. At the
+bottom of the range at the hot corners the budget reads up to 2 dB less than the ``range`` bench,
+because M2's forward-biased source junction loads ``out`` in a way that the conductance sum
+counts in full.
+
+Cells give the first stage plus the second stage in dB, at 0.1 V, 0.6 V and VDD - 0.15 V input.
+The mirror pole is taken at 0.6 V and set against four times the unity-gain frequency of the
+``loop`` bench at the same corner.
+
+Attempt 4, self-cascode mirror (M3 and M4 each 80/1 um over 40/4 um, no degeneration):
+
+=============== ============= ============= ============= ============ ============
+Corner          0.1 V         0.6 V         Top           Pole (MHz)   4 UGB (MHz)
+=============== ============= ============= ============= ============ ============
+tt_1p20V_27C    28.6 + 10.7   26.4 + 28.9   25.0 + 24.6   12.6         43.3
+ss_1p08V_m20C   26.1 + 18.8   25.1 + 29.3   24.3 + 27.1   11.2         30.4
+ss_1p08V_85C    28.6 + 6.0    26.5 + 27.8   25.3 + 21.3   10.5         35.9
+ff_1p32V_85C    31.4 + 2.8    27.6 + 28.6   24.8 + 19.7   13.0         60.7
+=============== ============= ============= ============= ============ ============
+
+The first stage reaches at most 31.4 dB and falls to 24.3 dB at ss_1p08V_m20C at the top, far
+from 40 dB. The composite's lower device runs in strong inversion, so the inner node sits high and
+the upper device has little room under ``o1``. The pole falls to a quarter of 4 UGB.
+
+Attempt 5, low-voltage cascode MC4 (160/2 um) on the mirror output, mirror 80/2 um undegenerated,
+``vc`` from a unit of the reference into copies drawn in the fingers of MC4 and M3:
+
+=============== ============= ============= ============= ============ ============
+Corner          0.1 V         0.6 V         Top           Pole (MHz)   4 UGB (MHz)
+=============== ============= ============= ============= ============ ============
+tt_1p20V_27C    35.5 + 10.5   34.2 + 28.9   32.5 + 24.6   55.5         46.2
+ss_1p08V_m20C   32.7 + 18.4   33.4 + 29.3   33.1 + 27.2   54.5         31.4
+ss_1p08V_85C    35.4 + 6.0    34.9 + 27.8   33.4 + 21.2   46.4         38.2
+ff_1p32V_85C    38.1 + 3.0    34.3 + 28.6   30.4 + 19.3   53.3         67.0
+=============== ============= ============= ============= ============ ============
+
+The cascode lifts the first stage by 7 to 11 dB and the gain at 0.6 V to 62.6 dB or more at every
+corner. The bottom of the range is left to the driver, which is in triode at VDS = 0.1 V in the
+hot corners (3.0 and 6.0 dB). The least first stage is 30.4 dB at ff_1p32V_85C at the top, where
+``o1`` falls to 0.27 V and leaves MC4 near its VDS,sat.
+
+Attempt 6, attempt 5 with the driver in weak inversion (140/0.13 um), the ``vg`` replica on a copy
+of the driver (MRD 10/0.13 um in two of its 5 um fingers, RS 1/68 um), and a wider and longer
+cascode (MC4 640/4 um, its copy MCR 160/4 um):
+
+=============== ============= ============= ============= ============ ============
+Corner          0.1 V         0.6 V         Top           Pole (MHz)   4 UGB (MHz)
+=============== ============= ============= ============= ============ ============
+tt_1p20V_27C    37.3 + 16.6   36.2 + 25.2   35.3 + 25.5   55.2         46.5
+ss_1p08V_m20C   34.9 + 19.9   35.4 + 26.6   35.2 + 27.4   53.9         32.8
+ss_1p08V_85C    34.6 + 14.1   36.7 + 24.9   36.0 + 23.4   46.2         38.8
+ff_1p32V_85C    39.4 + 13.4   35.8 + 24.4   31.6 + 22.4   53.2         63.0
+=============== ============= ============= ============= ============ ============
+
+The short driver at 0.8 uA a square is out of triode at 0.1 V output, so the second stage gives
+13.4 to 19.9 dB at the bottom instead of 3 to 18 dB, and its halo keeps ``o1`` at 0.30 V at
+ff_1p32V_85C and 0.6 V input, 0.13 V above M4's drain. At the top ``o1`` falls to 0.27 V and
+MC4 keeps 0.11 V, so the least first stage is 31.6 dB at ff_1p32V_85C at the top, 8.4 dB short
+of 40 dB, and the second stage carries the rest there. The first stage at the bottom of the range
+(34.6 to 39.4 dB) is near the pair's own bound gmb2 / gds1 of 33.6 to 40.6 dB worked out under
+Bounds, so no mirror can give much more there. The mirror pole is
+above 4 UGB at three corners and at 0.84 times it at ff_1p32V_85C, where the phase margin is still
+70.4 degrees over the range.
