@@ -132,114 +132,118 @@ foreach x [list -$pitch 0 $pitch] {strap $x [list $y_s $y_tail_s]}
 
 # Mirror row
 # M3 (A, diode) and M4 (B) are two units each of two 20/2 um fingers, ABBA, with a vss dummy at
-# each end. Each unit's drain is its middle strip. The gate bus, M3's drains and M2's drain bus in
-# the pair row form node m.
+# each end. Each unit's drain is its middle strip, its outer strips are sources on vss. The gate
+# bus, M3's drains and M2's drain bus in the pair row form node m, and M4's drains form d4.
 
 set y_mirror -33.0
 set mpitch 7.0
 set mspan 14.0
 set mirrorpad [expr {$y_mirror + [pad 20]}]
 set y_mm [expr {$y_mirror + 5.0}]
-set y_mo1 [expr {$y_mirror + 1.0}]
-set y_r3 [expr {$y_mirror - 3.0}]
-set y_r4 [expr {$y_mirror - 6.0}]
+set y_d4 [expr {$y_mirror + 1.0}]
+set y_msource [expr {$y_mirror - 3.0}]
+set y_mring [expr {$y_mirror - 6.0}]
 set morder {A B B A}
 for {set i 0} {$i < 4} {incr i} {
     set x [expr {($i - 1.5) * $mpitch}]
-    set unit [lindex $morder $i]
     place sg13_lv_nmos mirror$i $x $y_mirror w 20 l 2 nf 2 guard 1
     foreach k {0 1} {via v2 [expr {$x + [gate 2 2 $k]}] $mirrorpad}
-    foreach k {0 2} {
-        set source [expr {$x + [strip 2 2 $k]}]
-        if {$unit eq "A"} {via v2 $source $y_r3} else {via v2 $source $y_r4}
-    }
-    if {$unit eq "A"} {via v2 $x $y_mm} else {via v2 $x $y_mo1}
+    foreach k {0 2} {via v2 [expr {$x + [strip 2 2 $k]}] $y_msource}
+    if {[lindex $morder $i] eq "A"} {via v2 $x $y_mm} else {via v2 $x $y_d4}
 }
 bus $mirrorpad -$mspan $mspan 0.4
-foreach y [list $y_mm $y_mo1 $y_r3 $y_r4] {bus $y -$mspan $mspan}
+foreach y [list $y_mm $y_d4] {bus $y -$mspan $mspan}
 
+set mdummy_x [expr {2.5 * $mpitch}]
+bus $y_msource [expr {-$mdummy_x - 1.5}] [expr {$mdummy_x + 1.5}]
 foreach side {-1 1} {
-    set x [expr {$side * 2.5 * $mpitch}]
+    set x [expr {$side * $mdummy_x}]
     place sg13_lv_nmos mirrordummy$side $x $y_mirror w 20 l 2 nf 1 guard 1 viagl 100
     set xw [expr {$x - [ring 1 2]}]
-    rect m3 [expr {$xw - 0.25}] [expr {$y_mirror - [pad 20] - 0.25}] [expr {$x + 1.5}] [expr {$y_r3 + 0.3}]
-    foreach k {0 1} {via v2 [expr {$x + [strip 1 2 $k]}] $y_r3}
+    rect m3 [expr {$xw - 0.25}] [expr {$y_mirror - [pad 20] - 0.25}] [expr {$x + 1.5}] [expr {$y_msource + 0.3}]
+    foreach k {0 1} {via v2 [expr {$x + [strip 1 2 $k]}] $y_msource}
     via v2 $x [expr {$y_mirror - [pad 20]}]
-    via v2 $xw $y_r4
+    via v2 $xw $y_mring
 }
 
-# m and o1 between the rows
+# m between the pair and mirror rows
 strap -13.0 [list $y_m $mirrorpad $y_mm]
-strap 13.0 [list $y_o1 $y_mo1]
 
-# Resistor row
-# R3 and R4 are each two 1 x 9.5 um rppd segments in series, placed ABBA between two vss dummies:
-# columns 0 to 5 are dummy, R3, R4, R4, R3, dummy. Segment tops: R3 and R4 at r3 and r4, the
-# others at vss; bottoms joined in pairs. The second pair of heads adds 70 ohm (1.4 %) to each
-# resistor. Shorter segments would cancel it, but LVS holds the summed length to the schematic's
-# 19 um within 1 %.
+# Cascode array
+# MC4 is four units of eight 20/4 um fingers, two by two below the mirror. Each unit's outer strips
+# are sources, so o1 takes only the inner, shared drain strips. Each row has its own vc, o1 and d4
+# buses, and a Metal4 strap joins each net down the rows.
 
-set y_res -52.0
-set head [expr {9.5 / 2.0 + 0.28}]
-set top [expr {$y_res + $head}]
-set bottom [expr {$y_res - $head}]
-set ringy [expr {9.5 / 2.0 + 0.99}]
-proc column {k} {expr {($k - 2.5) * 1.48}}
-place rppd resistors 0 $y_res w 1 l 9.5 nx 6 bar 0 guard 1 viagt 100 viagb 100
-
-# Magic leaves EXTBlock out of its GDS for rppd, so we give it as a mask hint on the top cell: the
-# six bodies with their heads (poly to 4.2 and 5.18 um from the centre) grown by 0.18 um
-box values -4.38 [expr {$y_res - 5.36}] 4.38 [expr {$y_res + 5.36}]
-units internal
-property MASKHINTS_EXTBLOCK [box values]
-units microns
-
-foreach k {1 2} y [list $y_r3 $y_r4] {
-    set x [column $k]
-    via v2 $x $top
-    rect m3 [expr {$x - 0.2}] [expr {$top - 0.2}] [expr {$x + 0.2}] [expr {$top + 0.2}]
-    strap $x [list $top $y]
+set cpitch 38.2
+set y_cascode {-56.5 -80.0}
+set cspan [expr {$cpitch / 2.0 + [strip 8 4 8] + 0.4}]
+set y_vc {}
+set y_co1 {}
+set y_cd4 {}
+foreach y $y_cascode {
+    set ygate [expr {$y + [pad 20]}]
+    set yo1 [expr {$y + 3.0}]
+    set yd4 [expr {$y - 3.0}]
+    foreach side {-1 1} {
+        set x [expr {$side * $cpitch / 2.0}]
+        place sg13_lv_nmos cascode[llength $y_vc]$side $x $y w 20 l 4 nf 8 guard 1
+        for {set k 0} {$k < 8} {incr k} {via v2 [expr {$x + [gate 8 4 $k]}] $ygate}
+        for {set k 0} {$k <= 8} {incr k} {
+            if {$k % 2} {via v2 [expr {$x + [strip 8 4 $k]}] $yo1} else {via v2 [expr {$x + [strip 8 4 $k]}] $yd4}
+        }
+    }
+    bus $ygate -$cspan $cspan 0.4
+    foreach yb [list $yo1 $yd4] {bus $yb -$cspan $cspan}
+    lappend y_vc $ygate
+    lappend y_co1 $yo1
+    lappend y_cd4 $yd4
 }
+strap 13.0 [concat $y_o1 $y_co1]
+strap -5.0 [concat $y_d4 $y_cd4]
+strap 0 $y_vc
 
-# segment tops and the dummies on vss, tied to the ring
-foreach {first last} {0 0 3 5} {
-    set x1 [expr {[column $first] - 0.4}]
-    set x2 [expr {[column $last] + 0.4}]
-    if {$last == 5} {set x2 [expr {$x2 + 0.4}]} else {set x1 [expr {$x1 - 0.4}]}
-    rect m3 $x1 [expr {$top - 0.25}] $x2 [expr {$y_res + $ringy + 0.2}]
-    for {set k $first} {$k <= $last} {incr k} {via v2 [column $k] $top}
-}
-via v2 [expr {[column 0] - 0.7}] [expr {$y_res + $ringy}]
-via v2 [expr {[column 5] + 0.7}] [expr {$y_res + $ringy}]
-foreach k {0 5} side {-1 1} {
-    set x [column $k]
-    rect m3 [expr {$x - 0.4 + min(0, $side) * 0.4}] [expr {$y_res - $ringy - 0.2}] \
-        [expr {$x + 0.4 + max(0, $side) * 0.4}] [expr {$bottom + 0.25}]
-    via v2 $x $bottom
-    via v2 [expr {$x + $side * 0.7}] [expr {$y_res - $ringy}]
-}
+# Pull-down
+# MSD sits beside the tail, its drain on the tail's s bus through Metal4 and its source tied by
+# Metal1 to its own ring, which Metal1 joins to the core's guard ring.
 
-# series joints: R4's segments by metal2, R3's over them in metal3
-rect m2 [column 2] [expr {$bottom - 0.1}] [column 3] [expr {$bottom + 0.1}]
-foreach k {1 4} {via v2 [column $k] $bottom}
-bus $bottom [expr {[column 1] - 0.2}] [expr {[column 4] + 0.2}] 0.4
+set x_sd 12.0
+set y_sd 38.0
+place sg13_lv_nmos pulldown $x_sd $y_sd w 1 l 0.13 nf 1 guard 1
+set x_sd_drain [expr {$x_sd + 0.255}]
+rect m1 [expr {$x_sd - 0.845}] [expr {$y_sd - 0.2}] [expr {$x_sd - 0.255}] [expr {$y_sd + 0.2}]
+rect m1 [expr {$x_sd - 0.3}] [expr {$y_sd + 1.05}] [expr {$x_sd + 0.3}] 41.0
+
+# The generator's Metal2 gate pads on a 1 um finger are under the Metal2 area rule, so widen them
+foreach side {-1 1} {
+    set y [expr {$y_sd + $side * 0.735}]
+    rect m2 [expr {$x_sd - 0.3}] [expr {$y - 0.15}] [expr {$x_sd + 0.3}] [expr {$y + 0.15}]
+}
+via v2 $x_sd_drain $y_sd
+rect m3 [expr {$x_sd_drain - 0.2}] [expr {$y_sd - 0.2}] [expr {$x_sd_drain + 0.2}] [expr {$y_sd + 0.2}]
+bus $y_tail_s $pitch [expr {$x_sd_drain + 0.3}]
+strap $x_sd_drain [list $y_tail_s $y_sd]
+set y_pd [expr {$y_sd + [pad 1]}]
+via v2 $x_sd $y_pd
+rect m3 [expr {$x_sd - 0.2}] [expr {$y_pd - 0.15}] [expr {$x_sd + 3.0}] [expr {$y_pd + 0.15}]
 
 # Substrate guard ring around the core, on vss
-box values -33.5 -60.0 33.5 41.0
+set ring_x 40.0
+set ring_bottom -95.0
+box values -$ring_x $ring_bottom $ring_x 41.0
 sg13g2::subconn_guard_draw
 
-# vss bus under the resistor row, tied by metal to the ring, the resistor row and the mirror
-# dummies, since a path through the substrate alone is no connection
-set y_vss -58.6
-bus $y_vss -33.42 33.42
-foreach x {-33.17 33.17} {
+# vss bus along the bottom, tied by metal to the ring and to the mirror's sources and dummies,
+# since a path through the substrate alone is no connection
+set y_vss [expr {$ring_bottom + 1.4}]
+set x_tie [expr {$ring_x - 0.33}]
+bus $y_vss [expr {-$x_tie - 0.25}] [expr {$x_tie + 0.25}]
+foreach x [list -$x_tie $x_tie] {
     rect m1 [expr {$x - 0.25}] [expr {$y_vss - 0.25}] [expr {$x + 0.25}] [expr {$y_vss + 0.25}]
     rect m2 [expr {$x - 0.25}] [expr {$y_vss - 0.25}] [expr {$x + 0.25}] [expr {$y_vss + 0.25}]
     via v1 $x $y_vss
     via v2 $x $y_vss
 }
-foreach k {0 5} {rect m3 [expr {[column $k] - 0.4}] $y_vss [expr {[column $k] + 0.4}] $bottom}
-foreach side {-1 1} {strap [expr {$side * 2.5 * $mpitch}] [list $y_r4 $y_vss]}
+foreach side {-1 1} {strap [expr {$side * $mdummy_x}] [list $y_mring $y_vss]}
 
 # Ports, labelled on metal in the top cell
 set ports [list \
@@ -250,6 +254,8 @@ set ports [list \
     vg m3 [list 0 $y_vg] \
     vbp m3 [list 0 $tailpad] \
     o1 m3 [list 0 $y_o1] \
+    vc m3 [list 0 [lindex $y_vc 0]] \
+    pd m3 [list [expr {$x_sd + 2.5}] $y_pd] \
 ]
 set index 1
 foreach {name layer point} $ports {
@@ -258,6 +264,12 @@ foreach {name layer point} $ports {
     label $name c $layer
     port make $index
     incr index
+}
+
+# Inner nets that the benches probe, labelled but no ports
+foreach {name y} [list s $y_s m $y_m d4 $y_d4] {
+    box values 0 $y 0 $y
+    label $name c m3
 }
 
 gds write input_core.gds
