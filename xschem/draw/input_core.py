@@ -1,10 +1,8 @@
-# usage: python3 input_core.py a4|a5|a6 [pulldown] OUTPUT.sch (a4 to a6 are the gain attempts; the core is a6 with pulldown)
+# usage: python3 input_core.py OUTPUT.sch
 import sys
 from sch import Sheet
 
-variant = sys.argv[1]          # a4, a5, a6
-pulldown = "pulldown" in sys.argv[2:]
-out = sys.argv[-1]
+out = sys.argv[1]
 sh = Sheet()
 
 # rails
@@ -39,56 +37,35 @@ sh.wire(m2["b"], (800, -660))
 sh.port("ipin", "inn", 800, -660, 0, 0)
 
 # o1 and m columns
-sh.wire(m2["d"], (880, -290) if variant == "a4" else (880, -150))
+sh.wire(m2["d"], (880, -150))
 sh.label("m", 880, -480, 0, 1, "lab_wire")
 sh.port("opin", "o1", 460, -450)
 sh.wire((320, -450), (460, -450))
 
-if variant == "a4":
-    # self-cascode mirror: upper device over a long lower device on the shared gate m
-    m4u = sh.mos("n", "M4U", 340, -260, "80u", "1u", 4, flip=True, note="Upper halves, 20 um fingers, shield the lower devices", note_at=(380, -300))
-    m4l = sh.mos("n", "M4L", 340, -120, "40u", "4u", 2, flip=True, note="Lower halves at a quarter of the W/L, run below saturation", note_at=(380, -80))
-    m3u = sh.mos("n", "M3U", 860, -260, "80u", "1u", 4)
-    m3l = sh.mos("n", "M3L", 860, -120, "40u", "4u", 2)
-    sh.wire(m1["d"], m4u["d"])
-    sh.wire(m4u["s"], m4l["d"])
-    sh.wire(m3u["s"], m3l["d"])
-    sh.wire(m4l["s"], (320, 0))
-    sh.wire(m3l["s"], (880, 0))
-    sh.wire(m4u["g"], (600, -260), m3u["g"])
-    sh.wire(m4l["g"], (600, -120), m3l["g"])
-    sh.wire((600, -260), (600, -120))
-    sh.wire((880, -400), (700, -400), (700, -260))
-    for pins in (m4u, m4l, m3u, m3l):
-        sh.label("vss", *pins["b"], 0, 0 if pins in (m4u, m4l) else 1)
-else:
-    # mirror and low-voltage cascode on its output
-    m4 = sh.mos("n", "M4", 340, -120, "80u", "2u", 4, flip=True, note="Mirror 80/2 um, 20 um fingers, undegenerated for a fast pole", note_at=(380, -80))
-    m3 = sh.mos("n", "M3", 860, -120, "80u", "2u", 4, note="Diode, matched to M4", note_at=(700, -60))
-    if variant == "a5":
-        mc = sh.mos("n", "MC4", 300, -260, "160u", "2u", 8, note="Cascode, twice M4's width for a low VDS,sat, holds M4's drain at m", note_at=(360, -300))
-    else:
-        mc = sh.mos("n", "MC4", 300, -260, "640u", "4u", 32, note="Cascode 640/4 um in 20 um fingers, deep weak inversion: VDS,sat near 0.13 V, o1 - d4 is 0.14 V at the fast hot corner", note_at=(360, -300))
-    sh.wire(m1["d"], mc["d"])
-    sh.wire(mc["s"], m4["d"])
-    sh.label("d4", 320, -190, 0, 1, "lab_wire")
-    sh.label("vss", *mc["b"], 0, 1)
-    sh.wire(mc["g"], (200, -260))
-    sh.port("ipin", "vc", 200, -260)
-    sh.wire(m4["s"], (320, 0))
-    sh.wire(m3["s"], (880, 0))
-    sh.wire(m4["g"], m3["g"])
-    sh.wire((880, -200), (760, -200), (760, -120))
-    sh.label("vss", *m4["b"], 0, 0)
-    sh.label("vss", *m3["b"], 0, 1)
+# mirror and low-voltage cascode on its output
+m4 = sh.mos("n", "M4", 340, -120, "80u", "2u", 4, flip=True, note="Mirror 80/2 um, 20 um fingers, undegenerated for a fast pole", note_at=(380, -80))
+m3 = sh.mos("n", "M3", 860, -120, "80u", "2u", 4, note="Diode, matched to M4", note_at=(700, -60))
+mc = sh.mos("n", "MC4", 300, -260, "640u", "4u", 32, note="Cascode 640/4 um in 20 um fingers, deep weak inversion: VDS,sat near 0.13 V, o1 - d4 is 0.14 V at the fast hot corner", note_at=(360, -300))
+sh.wire(m1["d"], mc["d"])
+sh.wire(mc["s"], m4["d"])
+sh.label("d4", 320, -190, 0, 1, "lab_wire")
+sh.label("vss", *mc["b"], 0, 1)
+sh.wire(mc["g"], (200, -260))
+sh.port("ipin", "vc", 200, -260)
+sh.wire(m4["s"], (320, 0))
+sh.wire(m3["s"], (880, 0))
+sh.wire(m4["g"], m3["g"])
+sh.wire((880, -200), (760, -200), (760, -120))
+sh.label("vss", *m4["b"], 0, 0)
+sh.label("vss", *m3["b"], 0, 1)
 
-if pulldown:
-    sd = sh.mos("n", "MSD", 1100, -400, "1u", "0.13u", 1, note="Drains s in power-down, so that the pair's sources settle at the wells within 1 us", note_at=(1140, -360))
-    sh.wire((880, -740), (1120, -740), sd["d"])
-    sh.wire(sd["s"], (1120, 0))
-    sh.label("vss", *sd["b"], 0, 1)
-    sh.wire(sd["g"], (1000, -400))
-    sh.port("ipin", "pd", 1000, -400)
+# power-down pull-down on s
+sd = sh.mos("n", "MSD", 1100, -400, "1u", "0.13u", 1, note="Drains s in power-down, so that the pair's sources settle at the wells within 1 us", note_at=(1140, -360))
+sh.wire((880, -740), (1120, -740), sd["d"])
+sh.wire(sd["s"], (1120, 0))
+sh.label("vss", *sd["b"], 0, 1)
+sh.wire(sd["g"], (1000, -400))
+sh.port("ipin", "pd", 1000, -400)
 
 # dummies at the ends of each row, as the layout draws them
 def dummy(kind, name, x, y, w, l, rail):
