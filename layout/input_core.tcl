@@ -56,14 +56,16 @@ proc pad {w} {expr {$w / 2.0 + 0.22}}
 proc ring {nf l} {expr {$nf / 2.0 * ($l + 0.38) + 0.51}}
 
 # Pair row
-# Each pair device is four units of two 31.25/1 um fingers, each unit in its own n-well island
-# whose guard ring ties it to inp (A, M1) or inn (B, M2), in the order ABBA ABBA. A vdd dummy
-# closes each end of the row. The two fingers share their drain, so that the drain junction that
-# loads o1 and m (and M2's, whose well is out) is half of what two outer drains would give.
+# Each pair device is two units of four 31.25/1 um fingers, each unit in its own n-well island
+# whose guard ring ties it to inp (A, M1) or inn (B, M2), in the order ABBA. A vdd dummy closes each
+# end of the row. The drains are the two inner shared strips of each unit, so that the drain
+# junctions on o1 and m are as small as in one diffusion. Four-finger units also share a source
+# strip, which matters: the source junction on s is forward biased into the well at the bottom of
+# the input range, and its current into each well sets the follower's error there when hot.
 
-set pitch 6.7
-set order {A B B A A B B A}
-set span [expr {3.5 * $pitch + 2.0}]
+set pitch 9.46
+set order {A B B A}
+set span [expr {1.5 * $pitch + [ring 4 1] + 0.11}]
 set pairpad [pad 31.25]
 set y_vg $pairpad
 set y_s 10.0
@@ -72,16 +74,17 @@ set y_m -4.0
 set y_inp -18.2
 set y_inn -19.4
 
-for {set i 0} {$i < 8} {incr i} {
-    set x [expr {($i - 3.5) * $pitch}]
+for {set i 0} {$i < 4} {incr i} {
+    set x [expr {($i - 1.5) * $pitch}]
     set unit [lindex $order $i]
-    place sg13_lv_pmos pair$i $x 0 w 31.25 l 1 nf 2 guard 1 viagl 100
-    foreach k {0 1} {via v2 [expr {$x + [gate 2 1 $k]}] $y_vg}
-    foreach k {0 2} {via v2 [expr {$x + [strip 2 1 $k]}] $y_s}
-    if {$unit eq "A"} {via v2 $x $y_o1} else {via v2 $x $y_m}
+    place sg13_lv_pmos pair$i $x 0 w 31.25 l 1 nf 4 guard 1 viagl 100
+    for {set k 0} {$k < 4} {incr k} {via v2 [expr {$x + [gate 4 1 $k]}] $y_vg}
+    foreach k {0 2 4} {via v2 [expr {$x + [strip 4 1 $k]}] $y_s}
+    if {$unit eq "A"} {set y_drain $y_o1} else {set y_drain $y_m}
+    foreach k {1 3} {via v2 [expr {$x + [strip 4 1 $k]}] $y_drain}
 
     # well tie: a metal2 stub from the ring's left side down to its own well bus
-    set xw [expr {$x - [ring 2 1]}]
+    set xw [expr {$x - [ring 4 1]}]
     if {$unit eq "A"} {set yw $y_inp} else {set yw $y_inn}
     rect m2 [expr {$xw - 0.15}] [expr {$yw - 0.3}] [expr {$xw + 0.15}] -14.0
     via v2 $xw $yw
@@ -113,8 +116,9 @@ foreach k {0 9} {
     strap $x [list $tailpad $y_vdd]
 }
 
-# pair row dummies, every terminal and the well on vdd
-set dummy_x [expr {4.5 * $pitch}]
+# pair row dummies, every terminal and the well on vdd, 2 um from the end units as the units are
+# from each other
+set dummy_x [expr {1.5 * $pitch + [ring 4 1] + 0.46 + 2.0 + [ring 1 1] + 0.46}]
 foreach side {-1 1} {
     set x [expr {$side * $dummy_x}]
     place sg13_lv_pmos pairdummy$side $x 0 w 31.25 l 1 nf 1 guard 1 viagl 100
