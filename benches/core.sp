@@ -5,8 +5,8 @@
 
 * Bias as the closed-loop follower sets it at 0.6 V input and tt_1p20V_27C: vbp, vg and vc from the
 * reference, and o1 where the output stage holds it (the driver's gate). The four values are read
-* from the follower's operating point with the extracted core, and a 40 us transient from it ends
-* on the same values. The row runs at that corner only.
+* at the end of a 40 us transient of the follower after enable, with the extracted core; its operating
+* point gives the same four values. The row runs at that corner only.
 .param vbp_level=0.7801
 .param vg_level=0.4240
 .param vc_level=0.3712
