@@ -59,9 +59,10 @@ proc ring {nf l} {expr {$nf / 2.0 * ($l + 0.38) + 0.51}}
 # Each pair device is two units of four 31.25/1 um fingers, each unit in its own n-well island
 # whose guard ring ties it to inp (A, M1) or inn (B, M2), in the order ABBA. A vdd dummy closes each
 # end of the row. The drains are the two inner shared strips of each unit, so that the drain
-# junctions on o1 and m are as small as in one diffusion. Four-finger units also share a source
-# strip, which matters: the source junction on s is forward biased into the well at the bottom of
-# the input range, and its current into each well sets the follower's error there when hot.
+# junctions on o1 and m are as small as in one diffusion. Four-finger units share a source strip
+# as well, which cuts the source junction on s by a fifth against two-finger units. That junction
+# is forward biased into its well at the bottom of the input range, and when hot its current sets
+# the follower's error there.
 
 set pitch 9.46
 set order {A B B A}
@@ -212,16 +213,18 @@ strap 0 $y_vc
 
 set x_sd 12.0
 set y_sd 38.0
+set ring_top 41.0
 place sg13_lv_nmos pulldown $x_sd $y_sd w 1 l 0.13 nf 1 guard 1
 set x_sd_drain [expr {$x_sd + 0.255}]
 rect m1 [expr {$x_sd - 0.845}] [expr {$y_sd - 0.2}] [expr {$x_sd - 0.255}] [expr {$y_sd + 0.2}]
-rect m1 [expr {$x_sd - 0.3}] [expr {$y_sd + 1.05}] [expr {$x_sd + 0.3}] 41.0
+rect m1 [expr {$x_sd - 0.3}] [expr {$y_sd + 1.05}] [expr {$x_sd + 0.3}] $ring_top
 
 # The generator's Metal2 gate pads on a 1 um finger are under the Metal2 area rule, so widen them
 foreach side {-1 1} {
     set y [expr {$y_sd + $side * 0.735}]
     rect m2 [expr {$x_sd - 0.3}] [expr {$y - 0.15}] [expr {$x_sd + 0.3}] [expr {$y + 0.15}]
 }
+# drain to s, gate to the pd label
 via v2 $x_sd_drain $y_sd
 rect m3 [expr {$x_sd_drain - 0.2}] [expr {$y_sd - 0.2}] [expr {$x_sd_drain + 0.2}] [expr {$y_sd + 0.2}]
 bus $y_tail_s $pitch [expr {$x_sd_drain + 0.3}]
@@ -233,7 +236,7 @@ rect m3 [expr {$x_sd - 0.2}] [expr {$y_pd - 0.15}] [expr {$x_sd + 3.0}] [expr {$
 # Substrate guard ring around the core, on vss
 set ring_x 40.0
 set ring_bottom -95.0
-box values -$ring_x $ring_bottom $ring_x 41.0
+box values -$ring_x $ring_bottom $ring_x $ring_top
 sg13g2::subconn_guard_draw
 
 # vss bus along the bottom, tied by metal to the ring and to the mirror's sources and dummies,
