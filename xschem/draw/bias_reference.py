@@ -1,10 +1,10 @@
-# usage: python3 bias_reference.py start|a5|a6 OUTPUT.sch (the reference is a6)
+# usage: python3 bias_reference.py OUTPUT.sch
 import sys
 from sch import Sheet
 
-variant, out = sys.argv[1], sys.argv[2]   # start, a5, a6
+out = sys.argv[1]
 sh = Sheet()
-right = 2440 if variant != "start" else 2040
+right = 2440
 
 # rails
 sh.wire((100, -1000), (right, -1000))
@@ -13,13 +13,12 @@ sh.port("iopin", "vdd", 100, -1000, 0, 1)
 sh.port("iopin", "vss", 100, 0, 0, 1)
 sh.wire((100, -860), (620, -860))
 sh.label("va", 300, -860, 0, 0, "lab_wire")
-sh.wire((220, -100), (right - 40 if variant != "start" else 1520, -100))
+sh.wire((220, -100), (right - 40, -100))
 sh.label("vsr", 300, -100, 0, 0, "lab_wire")
 sh.text(60, -1120, "Start-up")
 sh.text(440, -1120, "Constant-gm core")
 sh.text(1260, -1120, "vg replica")
-if variant != "start":
-    sh.text(2040, -1120, "Cascode bias vc")
+sh.text(2040, -1120, "Cascode bias vc")
 
 # head and foot switches
 msp = sh.mos("p", "MSP", 600, -930, "4u", "0.13u", 1, note="Head switch on pd", note_at=(640, -960))
@@ -98,15 +97,9 @@ mpr = sh.mos("p", "MPR", 1300, -930, "48u", "1u", 3, note="Three units drive 15 
 sh.wire(mpr["s"], (1320, -1000))
 sh.wire(mpr["g"], (1260, -930), (1260, -840))
 sh.label("vdd", *mpr["b"], 0, 1)
-rs_length = "68u" if variant == "a6" else "106u"
-rs_note = ("17 kohm at 10 uA puts s about 0.28 V over the driver copy's VGS" if variant == "a6"
-           else "27.6 kohm at 10 uA lifts b 0.28 V over the replica")
-rs = sh.res("RS", 1320, -760, rs_length, note=rs_note, note_at=(1100, -700))
+rs = sh.res("RS", 1320, -760, "68u", note="17 kohm at 10 uA puts s about 0.28 V over the driver copy's VGS", note_at=(1100, -700))
 sh.wire(mpr["d"], rs["p"])
-if variant == "a6":
-    copy = sh.mos("n", "MRD", 1300, -600, "10u", "0.13u", 2, note="Driver copy, two of its 5 um fingers at its current density, so vg follows o1", note_at=(1040, -640))
-else:
-    copy = sh.mos("n", "MRN", 1300, -600, "40u", "2u", 2, note="Half a mirror device at half the current", note_at=(1100, -640))
+copy = sh.mos("n", "MRD", 1300, -600, "10u", "0.13u", 2, note="Driver copy, two of its 5 um fingers at its current density, so vg follows o1", note_at=(1040, -640))
 sh.wire(rs["m"], copy["d"])
 sh.wire(copy["g"], (1260, -600), (1260, -660), (1320, -660))
 sh.label("vss", *copy["b"], 0, 1)
@@ -134,29 +127,25 @@ sh.wire((1900, -480), (2000, -480))
 sh.port("opin", "vg", 2000, -480)
 
 # cascode bias
-if variant != "start":
-    mpc = sh.mos("p", "MPC", 2100, -930, "16u", "1u", 1, note="One unit, 5 uA", note_at=(2140, -960))
-    sh.wire(mpc["s"], (2120, -1000))
-    sh.label("vbp", *mpc["g"])
-    sh.label("vdd", *mpc["b"], 0, 1)
-    if variant == "a6":
-        mcr = sh.mos("n", "MCR", 2100, -700, "160u", "4u", 8, note="Cascode copy, a quarter of MC4 in its 20 um fingers", note_at=(2140, -660))
-    else:
-        mcr = sh.mos("n", "MCR", 2100, -700, "40u", "2u", 2, note="Cascode copy, a quarter of MC4 in its 20 um fingers", note_at=(2140, -660))
-    sh.wire(mpc["d"], mcr["d"])
-    sh.wire(mcr["g"], (2060, -700), (2060, -760), (2120, -760))
-    sh.label("vss", *mcr["b"], 0, 1)
-    mrb = sh.mos("n", "MRB", 2100, -500, "20u", "2u", 1, note="Diode copy, one 20 um finger of M3 at a quarter of its current", note_at=(2140, -460))
-    sh.wire(mcr["s"], mrb["d"])
-    sh.wire(mrb["g"], (2060, -500), (2060, -560), (2120, -560))
-    sh.wire(mrb["s"], (2120, -100))
-    sh.label("vss", *mrb["b"], 0, 1)
-    mpv = sh.mos("n", "MPV", 2300, -700, "1u", "0.13u", 1, note="Holds vc low on pd", note_at=(2340, -660))
-    sh.wire((2120, -820), (2320, -820), mpv["d"])
-    sh.label("vss", *mpv["s"], 0, 1)
-    sh.label("pd", *mpv["g"])
-    sh.label("vss", *mpv["b"], 0, 1)
-    sh.wire((2320, -820), (2400, -820))
-    sh.port("opin", "vc", 2400, -820)
+mpc = sh.mos("p", "MPC", 2100, -930, "16u", "1u", 1, note="One unit, 5 uA", note_at=(2140, -960))
+sh.wire(mpc["s"], (2120, -1000))
+sh.label("vbp", *mpc["g"])
+sh.label("vdd", *mpc["b"], 0, 1)
+mcr = sh.mos("n", "MCR", 2100, -700, "160u", "4u", 8, note="Cascode copy, a quarter of MC4 in its 20 um fingers", note_at=(2140, -660))
+sh.wire(mpc["d"], mcr["d"])
+sh.wire(mcr["g"], (2060, -700), (2060, -760), (2120, -760))
+sh.label("vss", *mcr["b"], 0, 1)
+mrb = sh.mos("n", "MRB", 2100, -500, "20u", "2u", 1, note="Diode copy, one 20 um finger of M3 at a quarter of its current", note_at=(2140, -460))
+sh.wire(mcr["s"], mrb["d"])
+sh.wire(mrb["g"], (2060, -500), (2060, -560), (2120, -560))
+sh.wire(mrb["s"], (2120, -100))
+sh.label("vss", *mrb["b"], 0, 1)
+mpv = sh.mos("n", "MPV", 2300, -700, "1u", "0.13u", 1, note="Holds vc low on pd", note_at=(2340, -660))
+sh.wire((2120, -820), (2320, -820), mpv["d"])
+sh.label("vss", *mpv["s"], 0, 1)
+sh.label("pd", *mpv["g"])
+sh.label("vss", *mpv["b"], 0, 1)
+sh.wire((2320, -820), (2400, -820))
+sh.port("opin", "vc", 2400, -820)
 
 sh.write(out, ["vdd", "vss", "en", "pd", "vbp", "vg", "vc"])

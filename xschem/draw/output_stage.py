@@ -1,8 +1,8 @@
-# usage: python3 output_stage.py start|a6 OUTPUT.sch (the output stage is a6)
+# usage: python3 output_stage.py OUTPUT.sch
 import sys
 from sch import Sheet
 
-variant, out = sys.argv[1], sys.argv[2]   # start, a6
+out = sys.argv[1]
 sh = Sheet()
 
 # rails
@@ -17,10 +17,7 @@ sh.wire(m7["s"], (720, -700))
 sh.wire(m7["g"], (600, -600))
 sh.port("ipin", "vbp", 600, -600)
 sh.label("vdd", *m7["b"], 0, 1)
-if variant == "a6":
-    m6 = sh.mos("n", "M6", 700, -200, "140u", "0.13u", 28, note="Driver 140/0.13 um in 5 um fingers, 0.8 uA a square: weak inversion at VDS = 0.1 V, and the halo keeps o1 near 0.3 V at the fast hot corner", note_at=(760, -170))
-else:
-    m6 = sh.mos("n", "M6", 700, -200, "60u", "1u", 12, note="Driver 60/1 um at 120 uA", note_at=(760, -170))
+m6 = sh.mos("n", "M6", 700, -200, "140u", "0.13u", 28, note="Driver 140/0.13 um in 5 um fingers, 0.8 uA a square: weak inversion at VDS = 0.1 V, and the halo keeps o1 near 0.3 V at the fast hot corner", note_at=(760, -170))
 sh.wire(m7["d"], m6["d"])
 sh.wire(m6["s"], (720, 0))
 sh.label("vss", *m6["b"], 0, 1)
@@ -30,8 +27,8 @@ sh.port("opin", "out", 1000, -400)
 # compensation, o1 to out through Rz and Cc
 sh.port("ipin", "o1", 200, -200)
 sh.wire((200, -200), m6["g"])
-rz = sh.res("RZ", 400, -480, "20u", note="Nulling resistor, about 5.4 kohm", note_at=(200, -560))
-cc = sh.cap("CC", 560, -480, "32u", "32u", note="MIM Miller capacitor, about 1.5 pF", note_at=(460, -380))
+rz = sh.res("RZ", 400, -480, "33u", note="About 8.9 kohm, a zero near the unity-gain frequency that keeps it above 8 MHz with the larger CC", note_at=(120, -600))
+cc = sh.cap("CC", 560, -480, "36u", "36u", note="About 1.9 pF, so the first stage slews slower than M7 can lift the output and o1 never cuts the driver off", note_at=(460, -380))
 sh.wire((400, -200), rz["m"])
 sh.wire(rz["p"], (400, -540), (560, -540), cc["p"])
 sh.wire(cc["m"], (560, -400), (720, -400))
