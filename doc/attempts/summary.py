@@ -29,10 +29,19 @@ def bottom_margin(runs, corner):
     logs = sorted(Path(runs).glob(f"follower.sim.*/spec/range/{corner}/post.log"))
     if len(logs) != 1:
         raise SystemExit(f"{len(logs)} range logs for {corner}, not one")
-    for line in logs[0].read_text().splitlines():
+    # the first range line names the columns, and the bench has added columns before
+    lines = [line.split(":", 1)[1] for line in logs[0].read_text().splitlines() if line.startswith("range:")]
+    if not lines:
+        raise SystemExit(f"the range log of {corner} has no range lines")
+    columns = [name.strip() for name in lines[0].split(",")]
+    try:
+        vin, margin = columns.index("vin (V)"), columns.index("phase margin (deg)")
+    except ValueError:
+        raise SystemExit(f"the range log of {corner} names no vin or phase margin column: {lines[0]!r}")
+    for line in lines[1:]:
         words = line.split()
-        if words[:1] == ["range:"] and len(words) == 7 and abs(float(words[1]) - 0.1) < 1e-6:
-            return float(words[5])
+        if len(words) == len(columns) and abs(float(words[vin]) - 0.1) < 1e-6:
+            return float(words[margin])
     raise SystemExit(f"the range log of {corner} has no point at 0.1 V")
 
 
