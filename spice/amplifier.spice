@@ -17,10 +17,13 @@ xwell_inp inp vss cparasitic c=123f
 xwell_inn inn vss cparasitic c=123f
 
 * wires between the leaves
-* The core's wiring on vg and o1 comes from its extraction, which has no part of their runs to the
-* other leaves. vbp runs from the reference to the tail and across the whole output load, about
-* 300 um of Metal2.
+* vbp runs from the reference to the tail and across the whole output load, about 300 um of Metal2
 xwire_vbp vbp vss cparasitic c=50f
+* The extraction holds vg and o1 inside the core only. Their runs to the reference and to the
+* output stage keep the estimate of the whole run, about 150 um each, which counts the part inside
+* the core twice.
+xwire_vg vg vss cparasitic c=30f
+xwire_o1 o1 vss cparasitic c=30f
 * out runs from the driver and load to the pin and back to the inn well, about 200 um of wide Metal3
 xwire_out out vss cparasitic c=40f
 * vc runs beside vg from the reference to the mirror row, about 150 um of Metal2
