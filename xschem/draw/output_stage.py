@@ -6,8 +6,8 @@ out = sys.argv[1]
 sh = Sheet()
 
 # rails
-sh.wire((100, -700), (1100, -700))
-sh.wire((100, 0), (1100, 0))
+sh.wire((100, -700), (1500, -700))
+sh.wire((100, 0), (1500, 0))
 sh.port("iopin", "vdd", 100, -700, 0, 1)
 sh.port("iopin", "vss", 100, 0, 0, 1)
 
@@ -45,5 +45,21 @@ sh.wire(mo["s"], (240, 0))
 sh.label("vss", *mo["b"], 0, 0)
 sh.wire(mo["g"], (320, -100))
 sh.port("ipin", "pd", 320, -100, 2, 0)
+
+# offset compensation into o1
+# Four 4/1 um units in series on vbp make a sixteenth of the reference's 16/1 um unit, about
+# 0.3 uA. It makes up the current that M4 sinks above M3's at its higher VDS, and that M1 loses to
+# M2 at its lower VDS, so that the follower settles with its output near its input.
+units = []
+for k in range(4):
+    note = "Offset compensation, about 0.3 uA into o1" if k == 0 else None
+    unit = sh.mos("p", f"MX{k + 1}", 1300, -620 + 110 * k, "4u", "1u", 1, note=note, note_at=(1340, -650))
+    sh.label("vbp", *unit["g"])
+    sh.label("vdd", *unit["b"], 0, 1)
+    units.append(unit)
+sh.wire(units[0]["s"], (1320, -700))
+for upper, lower in zip(units, units[1:]):
+    sh.wire(upper["d"], lower["s"])
+sh.label("o1", *units[-1]["d"], 0, 1)
 
 sh.write(out, ["vdd", "vss", "o1", "out", "vbp", "pd"])
