@@ -84,7 +84,7 @@ def test_bad_show_fails(name):
 
 
 def test_noise_by_device():
-    names, table = devices.read_raw(CASES / "noise.raw")
+    names, table = devices.read_raw(CASES / "noise_spectrum.txt")
     assert table.shape == (2, 8)
     power = devices.noise_by_device(names, table[1], devices.core_roles(CASES / "extracted"))
     assert power == pytest.approx({"M1": 13e-12, "M6": 1e-12, "Rin": 1e-12})
@@ -92,7 +92,7 @@ def test_noise_by_device():
 
 def test_garbled_raw_fails(tmp_path):
     path = tmp_path / "noise.raw"
-    lines = (CASES / "noise.raw").read_text().splitlines()
+    lines = (CASES / "noise_spectrum.txt").read_text().splitlines()
     path.write_text("\n".join(lines[:-3]) + "\n")
     with pytest.raises(BenchError):
         devices.read_raw(path)
