@@ -22,7 +22,7 @@ class Sheet:
         pins.update(g=(x - 20 * s, y), b=(x + 20 * s, y))
         self.pins += list(pins.values())
         if note:
-            tx, ty = note_at if note_at else (x + (40 if not flip else -40) + (0 if not flip else -0), y + 40)
+            tx, ty = note_at if note_at else (x + (40 if not flip else -40), y + 40)
             self.text(tx, ty, note)
         return pins
 
