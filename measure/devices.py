@@ -149,7 +149,7 @@ def read_show(path):
             columns = words[1:]
             for column in columns:
                 found.setdefault(column, {})
-        elif columns and words[0] in ("gm", "gmb"):
+        elif columns and words[0] in ("gm", "gmb", "ids"):
             if len(words) != len(columns) + 1:
                 raise BenchError(f"{path}: the line {line.strip()!r} does not fit its devices")
             for column, word in zip(columns, words[1:]):
@@ -165,10 +165,10 @@ def read_show(path):
     return found
 
 
-def role_sum(shown, roles, role, model, parameter):
+def role_sum(shown, roles, role, model, parameter, core="xdut.xamp.xcore"):
     """Sum of a parameter over a role's devices, whose names show may cut short."""
     width = max(len(name) for name in shown)
-    full = {instance: f"n.xdut.xamp.xcore.{instance}.n{model}" for instance in roles}
+    full = {instance: f"n.{core}.{instance}.n{model}" for instance in roles}
     total, matched = 0.0, 0
     for name, values in shown.items():
         owners = [instance for instance, long in full.items()

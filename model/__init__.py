@@ -1,0 +1,1 @@
+"""Small-signal model of the follower, with its parameters taken from block simulations."""
