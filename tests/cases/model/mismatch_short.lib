@@ -1,0 +1,4 @@
+* the p-channel current factor is missing
+.param sg13g2_lv_nmos_delvto_mm  = 0.004
+.param sg13g2_lv_nmos_factuo_mm  = 0.005
+.param sg13g2_lv_pmos_delvto_mm  = 0.002
