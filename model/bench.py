@@ -19,6 +19,7 @@ VIN = 0.6
 # capacitances are read again at the model's own crossing until it moves by less than this
 READING_TOLERANCE = 0.01
 READING_STEPS = 8
+FIRST_READING_HZ = 1e6
 
 # ngspice's words for a run that went wrong, and the fallback that hides an unsettled start
 FAILED = re.compile(r"^\s*(error\b|fatal\b)|error:|simulation\(s\) aborted|timestep too small|transient op", re.I | re.M)
@@ -90,8 +91,8 @@ def block_runs(folder):
 def model_parameters(operating, held, kit_file):
     """Parameters with capacitances read at the model's own unity-gain frequency."""
     frequency = numpy.logspace(3, 9, 601)
-    first = blocks.parameters(operating, held, 1e6, kit_file)
-    reading = equations.estimated_ugb_hz(first)
+    # the first reading is taken low, where every parameter is defined, and then follows the crossing
+    reading = FIRST_READING_HZ
     for _ in range(READING_STEPS):
         model = blocks.parameters(operating, held, reading, kit_file)
         equations.check(model)

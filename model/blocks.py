@@ -107,10 +107,11 @@ def small_signal(folder, reading_hz):
     o1 = nodes["o1", "o1"] - miller
     out = nodes["out", "out"] - miller
     driver = nodes["out", "o1"] + miller
+    # each coupling through vbp and inn as a conductance at low frequency and a capacitance at reading_hz
     couplings = {}
     for key in COUPLINGS:
         value, w = high(nodes[key])
-        couplings[key] = (value.real, value.imag / w)
+        couplings[key] = (low(nodes[key]).real, value.imag / w)
 
     return dict(gmb1=gmb1, mirror_pole_hz=1 / (2 * math.pi * delay), cdb2=cdb2, g1=low(o1).real,
                 c1=high(o1)[0].imag / high(o1)[1], cc=cc, rz=rz, gm6=low(driver).real, g2=low(out).real,
