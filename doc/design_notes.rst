@@ -597,6 +597,76 @@ mirror, it was 50.4 nV/rtHz, of which M1 and M2 gave 43 % each. The pair's shot 
 now adds about as much again. Only more pair current would lower it, and the supply budget has no
 room for that.
 
+Model
+-----
+
+The Python model in ``model/`` is the two-stage small-signal model of the follower with one more
+node. The first stage drives ``o1`` with
+
+.. code::
+
+    Gm(s) = gmb1/2 + (gmb1/2 - s Cdb2) / (1 + s/wm)
+
+since the half of the signal that M1 carries arrives at once, while M2's half waits for the mirror
+pole ``wm``, and M2's drain junction (its well is ``out``, its drain the mirror diode) feeds the
+mirror with the opposite sign. ``o1`` carries G1 and C1, the Miller network is CC in series with RZ,
+and the driver sinks gm6 from ``out``, which carries G2 and C2 with the sample capacitor. The
+fourth node is ``vbp``. M7's gate-drain capacitance moves ``vbp`` with the output, and ``vbp`` sets
+both the load's current and the tail's, so the load follows the output a little and the tail
+current reaches ``o1`` through the mirror's delay. The loop is broken between ``out`` and ``inn``
+and its two injections are combined as in the loop bench. The gain is the product of the stage
+gains gmb1/G1 and gm6/G2.
+
+The ``model`` bench of ``signoff/follower.toml`` takes every parameter from two block runs at the
+same corner, on the same netlists as the other benches (the core extracted).
+``benches/blocks/operating.sp`` runs the three blocks with the wire from the core's ``o1`` to the
+output stage's ``o1`` cut and every signal port held by a source. It finds the ``o1`` at which the
+output stage sinks exactly its load's current, then the ``inn`` at which the core takes what the
+output stage gives ``o1``, which is the systematic offset. It also saves every device's gm and
+current and the noise current of each block at 100 kHz. ``benches/blocks/ports.sp`` holds the
+blocks at those levels, with ``vbp`` cut between the reference and the blocks it biases, and drives
+each of the seven ports in turn. The admittances between the joined ports give the model's
+parameters. Conductances are read at 1 kHz and capacitances at the model's own unity-gain
+frequency. The reading starts at 1 MHz and follows the crossing until it moves by less than 1 %,
+which takes two or three readings. The mirror pole and Cdb2 are fitted to the first stage's
+transconductance at that frequency. The wire loads come from ``spice/amplifier.spice`` and the
+load on ``out`` from ``benches/loop.sp``, so the model sees what the loop bench sees. The bench then
+runs the loop and noise benches' decks on the whole follower at the corner and prints both.
+
+The offset is the root sum of each device's threshold and current-factor mismatch, with the kit's
+figures for the lv devices (2.2 and 3.9 mV um for the threshold of the p and n devices), each
+referred to the input by its gm or current over gmb1. The noise is the sum over the devices of
+each block's short-circuit noise current, the first stage's over |Gm| and the output stage's over
+the driver and the load on ``o1``.
+
+The table gives the model against the transistors from ``signoff sim signoff/follower.toml model``
+on commit 7e4bd7e (input core extracted, reference and output stage as schematics). The row
+model_ugb allows 15 %, and we aimed at 5 %.
+
+==============  ============  ============  =========  ==============  ============  =============
+Corner          Gain (dB)     UGB (MHz)     Error      PM (deg)        Noise (nV)    Offset (mV)
+==============  ============  ============  =========  ==============  ============  =============
+tt_1p20V_27C    61.26 / 61.26 13.28 / 13.81 3.8 %      100.7 / 96.5    54.6 / 54.9   1.83
+ss_1p08V_m20C   61.91 / 61.91 8.38 / 8.58   2.3 %      105.4 / 103.6   57.6 / 57.8   1.98
+ss_1p08V_85C    61.51 / 61.50 11.11 / 11.61 4.2 %      103.7 / 100.1   59.3 / 59.6   1.65
+ff_1p32V_85C    60.15 / 60.14 19.23 / 19.53 1.6 %      91.7 / 85.2     50.8 / 51.0   1.60
+==============  ============  ============  =========  ==============  ============  =============
+
+Each pair is the model, then the transistors. The offset sigma of the model at the typical corner,
+1.83 mV, compares with 1.93 mV from the 100 samples of row offset_sigma. M3 and M4 give 1.17 mV
+each and M1 and M2 0.55 mV each, so the undegenerated mirror sets the offset, as it sets half the
+noise. At the typical corner the model puts the dominant pole at 8.7 kHz, the second pole at 55
+MHz, the zero of RZ at -10.8 MHz (left half plane), the mirror pole at 21 MHz and Cdb2 at 264 fF.
+The mirror's lead outweighs the junction, so the first stage's single zero lies at -97 MHz, in the
+left half plane. The phase margin of the model is 2 to 6 degrees high, mostly because the
+couplings through ``vbp`` are taken as a conductance and a capacitance.
+
+The model's phase margin is held to the specification's 55 degrees as a row of our own,
+model_phase_margin. The fault ``small_miller_cap`` draws CC at 12 x 12 um, a ninth of its area.
+In our run of the model bench on a patched copy at the four corners, the transistors then crossed
+unity at 20 to 28 MHz with 3.9 to 7.9 degrees of margin, and the model at 21 to 30 MHz with 9.2 to
+13.8 degrees, so both phase_margin and model_phase_margin fail.
+
 Failures met on the way
 -----------------------
 
@@ -722,3 +792,25 @@ Output 5.06 mV off the input on the extracted core
     At ss_1p08V_85C and 0.1 V input the wake, startup and frame benches printed no settling figure,
     because the settled output lay 5.06 mV above the pin. The three terms of the section Systematic
     offset caused it, and the small current into ``o1`` mends it.
+
+The first model missed the unity-gain frequency by 11 %
+    With ``vbp`` held inside each block, the model crossed unity at 12.2 MHz at the typical
+    corner, against 13.8 MHz on the transistors. A transistor loop with a second reference for the
+    output stage gave 12.3 MHz, so the shared ``vbp`` made the difference. ``vbp`` is now a node of
+    the model, and the ports run cuts and holds it.
+
+The model's phase rose at low frequency under the Miller fault
+    Every coupling through ``vbp`` was first read at the crossing, conductance and capacitance. With
+    CC at a ninth of its size the crossing moved to 25 MHz, where the tail reaches ``o1`` with
+    360 uS, and that conductance, applied down to 1 kHz, turned the model's phase upwards and gave a
+    margin of 364 degrees. The conductances are now read at 1 kHz.
+
+A mirror pole fitted over a wide band
+    Fitting the mirror pole and Cdb2 to the first stage over 1 to 100 MHz put the model's crossing
+    19 to 112 % high, because the first stage's transconductance falls below gmb1/2 near 50 MHz,
+    which the form cannot follow. The fit is now taken at the crossing alone.
+
+The first reading above the range of the fit
+    Starting the readings at gmb1/(2 pi CC), 90 MHz under the Miller fault, the first stage fitted
+    no mirror pole there and the bench stopped. The readings now start at 1 MHz.
+
