@@ -10,6 +10,7 @@ makes ``vbp`` for every PMOS current source, ``vg`` from a replica of the pair s
 the driver, and the cascode bias ``vc``. The input core (tail, pair, mirror, cascode) is drawn in
 Magic, and every follower bench simulates its extracted netlist. Figures below name the run that
 made them.
+The datasheet gives the user's view: pins, pin rule and every row at every corner.
 
 Sizing
 ------

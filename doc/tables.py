@@ -288,12 +288,19 @@ def signoff_files(follower, core, commit):
     for label, (config, run) in runs:
         lines += signoff_lines(config, run, label)
         descriptions.append((label, describe_run(config, run, commit)))
-    head = generated(" and ".join(run for _, (_, run) in runs)) + runs_paragraph(descriptions)
+    head = generated(" and ".join(str(run) for _, (_, run) in runs)) + runs_paragraph(descriptions)
     binding = [line for line in lines if not line["stretch"]]
     stretch = [line for line in lines if line["stretch"]]
     if not binding:
         raise DatasheetError("the runs hold no binding row")
     return head + signoff_table(binding), head + signoff_table(stretch)
+
+
+def runs_file(runs, commit):
+    """RST substitutions that name each run, for the datasheet's prose: |follower run| and so on."""
+    lines = [f".. |{label} run| replace:: {describe_run(config, run, commit, *corners)}\n"
+             for label, config, run, *corners in runs]
+    return generated(", ".join(str(run) for _, _, run, *_ in runs)) + "".join(lines)
 
 
 def supply_file(runs, commit):
@@ -320,7 +327,7 @@ def supply_file(runs, commit):
         descriptions.append((label, describe_run(config, run, commit, names)))
         inputs.append(run)
     header = ["Corner", "Process", "VDD", "Temperature", "Supply current", "Limit", "Source", "Run"]
-    return generated(" and ".join(inputs)) + runs_paragraph(descriptions) + list_table(header, cells)
+    return generated(" and ".join(map(str, inputs))) + runs_paragraph(descriptions) + list_table(header, cells)
 
 
 def input_current_file(config, run, commit):
@@ -400,7 +407,7 @@ def pin_state_file(runs, commit):
             illegal.append(cells + [label])
         descriptions.append((label, describe_run(config, run, commit, names)))
         inputs.append(run)
-    text = generated(" and ".join(inputs)) + runs_paragraph(descriptions)
+    text = generated(" and ".join(map(str, inputs))) + runs_paragraph(descriptions)
     text += "Powered down (en = 0, pd = 1), 0.6 V input:\n\n"
     text += list_table(["Corner", "Output (mV)", "Supply current (nA)", "Forward bias of the pair (mV)", "Run"], powered_down)
     text += "\nBoth pins low (en = pd = 0) and both pins high (en = pd = 1), 0.6 V input:\n\n"
@@ -429,6 +436,8 @@ def main(argv):
         corners = [corner["name"] for corner in read_config(follower[0])[1]]
         rows, stretch = signoff_files(follower, arguments.core, arguments.commit)
         texts = {
+            "runs.rst": runs_file([("follower", *follower), ("core", *arguments.core), ("supply", *supply),
+                                   ("crossings", *crossings)], arguments.commit),
             "signoff_rows.rst": rows,
             "stretch_rows.rst": stretch,
             "supply.rst": supply_file([("corners", *supply), ("crossings", *crossings)], arguments.commit),

@@ -1,0 +1,288 @@
+Follower datasheet
+==================
+
+.. include:: generated/runs.rst
+
+The follower is a 1.2 V unity-gain buffer, a hard macro on IHP SG13G2. It drives the 5 pF sample
+capacitor of an image sensor's column ADC with at least 5 MHz of unity-gain bandwidth, takes inputs
+from 0.1 V to VDD - 0.15 V with at least 50 dB of loop gain, sleeps between frames and wakes to a
+settled output within 2 us.
+
+Its input is a pair of sg13_lv_pmos devices driven on their n-wells. Their gates sit at a fixed bias
+``vg``, and each input drives its own device's well, so the pair works from ground to near the supply
+without a second, complementary pair. A mirror-loaded first stage with a low-voltage cascode on the
+mirror output feeds a Miller-compensated common-source output stage, whose driver runs in weak
+inversion. A self-biased constant-gm reference with a start-up branch biases both stages and makes
+``vg`` and the cascode bias ``vc``. The inverting input is the output, so the macro has one signal
+input. Enable and power-down are pins, and the macro holds no logic.
+
+Block diagram
+-------------
+
+::
+
+                en pd
+                 |  |
+          +------v--v------+  vbp, vg, vc
+          | bias_reference |----------------------+
+          +----------------+                      |
+                                                  v
+     in --->[well M1]  +-------------+   o1   +--------------+
+                       |  input_core |------->| output_stage |---+---> out
+     out -->[well M2]  +-------------+        +--------------+   |
+      ^                                                          |
+      +----------------------------------------------------------+
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Block
+     - View
+     - Contents
+   * - bias_reference
+     - schematic
+     - constant-gm core with its start-up branch, the ``vg`` replica and the ``vc`` bias, and the
+       switches that turn it off on pd
+   * - input_core
+     - drawn in Magic
+     - the bulk-driven pair M1 and M2 (each in its own wells), the tail, the mirror and its cascode,
+       and the dummies, as a common-centroid array
+   * - output_stage
+     - schematic
+     - the driver and its load, the Miller capacitor with its nulling resistor, and the switch that
+       holds ``out`` at vss in power-down
+
+Every follower bench simulates the input core as Magic extracts it from the drawn layout, and the
+reference and output stage from their schematics, with estimated wire loads between the blocks.
+The drawn core is shown below, with the pair in the second row from the top.
+
+.. image:: input_core.png
+   :width: 45%
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 78
+
+   * - Pin
+     - Direction
+     - Description
+   * - vdd
+     - supply
+     - 1.08 to 1.32 V
+   * - vss
+     - ground
+     - ground and substrate
+   * - in
+     - input
+     - 0.1 V to VDD - 0.15 V, drives the n-well of M1. Draws current near the bottom of the range
+       when hot (see Input current).
+   * - out
+     - output
+     - drives 5 pF plus its wire, and is held at vss in power-down
+   * - en
+     - input
+     - 1 enables. Driven as the complement of pd, with the sequence given in Pin rule.
+   * - pd
+     - input
+     - 1 powers down. Driven as the complement of en, with the sequence given in Pin rule.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -20 to 85 C
+   * - Input
+     - 0.1 V to VDD - 0.15 V
+   * - Load
+     - 5 pF sample capacitor plus an estimated 0.2 pF of wire
+   * - Source of the input
+     - 1 kohm with 10 ns edges in every bench
+
+The specification sets four corners, and every row holds at each of them unless it names fewer.
+Passives follow the transistors' direction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Resistors, capacitors
+   * - tt_1p20V_27C
+     - typical
+     - 1.20 V
+     - 27 C
+     - typical
+   * - ss_1p08V_m20C
+     - slow
+     - 1.08 V
+     - -20 C
+     - worst case
+   * - ss_1p08V_85C
+     - slow
+     - 1.08 V
+     - 85 C
+     - worst case
+   * - ff_1p32V_85C
+     - fast
+     - 1.32 V
+     - 85 C
+     - best case
+
+Normal operation
+----------------
+
+Results at every corner
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives every row of the sign-off at every corner and condition that it was run at.
+The margin is the distance from the specification's limit, positive where the limit holds, and the
+status is the sign-off's verdict on the row as a whole. The source column tells whether a figure
+comes from the schematic, from the whole buffer with the extracted core, or from the Python model.
+Note that signoff prints "on the schematic" in its own tables for rows that ran on the extracted
+core, which is a wording fault of the tool that stands in the pending list. The table takes the
+source from each run's netlist instead. The model and its bench are not built yet, so the model's
+row is not measured.
+
+.. include:: generated/signoff_rows.rst
+
+Loop gain
+~~~~~~~~~
+
+The loop is broken between ``out`` and the inverting well by a probe that injects a voltage and a
+current in turn, and the two runs are combined into the return ratio, so the load that the well
+puts on the output stays in the loop. The plot shows the typical corner at 0.6 V input, from the
+loop bench of |follower run|.
+
+.. image:: plots/loop.png
+
+The gain and phase margin over the input range at every corner come from the range bench of the
+same run. The dashed lines are the specification's limits. The gain is lowest at the bottom of the
+range in the slow hot corner, where the driver has only 0.1 V across it, and at the top of the range
+in the fast hot corner, where the output stage's load runs out of headroom.
+
+.. image:: plots/range.png
+
+Wake
+~~~~
+
+When en rises and pd falls, the reference starts by itself, the mirrors come up, and the output
+slews from vss to the input. The plot shows the output at 0.6 V input after enable at the typical
+and the slow cold corners, from the wake bench of |follower run|. The shaded band is the
+specification's 0.6 mV, and the dashed lines mark where the output enters it for good.
+
+.. image:: plots/wake.png
+
+Supply current
+~~~~~~~~~~~~~~
+
+The table gives the supply current, enabled at 0.6 V input, at the four corners and at the
+crossings that the specification's ranges allow. The specification's limit of 250 uA holds at the
+typical corner only. The constant-gm reference sets every branch current, and its current rises on
+fast devices and with temperature, so at the fast hot corners the follower draws more than 250 uA.
+Size the supply of a column of followers from the largest figure in this table, not from the limit.
+
+.. include:: generated/supply.rst
+
+Input current
+~~~~~~~~~~~~~
+
+At 85 C the pair's source junctions are forward biased near the bottom of the input range, and
+current flows out of the input pin into the source. A source of resistance R then moves the
+follower's input by the current times R, and the output follows it. Each microampere gives 1 mV of
+error per kilohm of source resistance, so the last column of the table is the error per kilohm at
+each input. For a given error budget, keep the source resistance below the budget divided by the
+current at the lowest input used. The current falls by about a factor of four every 0.1 V, and
+changes sign near 0.75 V, where the pair's junctions stop conducting and only leakage is left.
+Every corner is simulated at 85 C, so ss_1p08V_m20C gives the same figures as ss_1p08V_85C. The
+figures come from the input_current bench of |follower run|, with the input swept at its source
+behind the bench's 1 kohm.
+
+.. include:: generated/input_current.rst
+
+.. image:: plots/input_current.png
+
+Special cases
+-------------
+
+Power-down
+~~~~~~~~~~
+
+With pd = 1 and en = 0 the reference and its start-up branch carry no current, ``vbp`` is pulled to
+vdd, ``vg`` and ``o1`` to vss, and an NMOS switch holds ``out`` at vss. The only current from vdd is
+leakage. The pair's sources are held at vss, so neither pair device is forward biased against its
+well whatever the input. The output level, supply current and forward bias below come from the
+sleep bench at 0.6 V input. The specification's limit of 300 nA on the power-down current holds at
+ff_1p32V_85C (row powerdown_current above).
+
+Illegal pin states
+~~~~~~~~~~~~~~~~~~
+
+The pins en and pd have two states that are not a legal pair. With en = pd = 1 the follower is
+powered down as with pd alone, and its output is held at vss with the pair reverse biased. The
+switch that pulls ``vbp`` to vdd works on en, though, so ``vbp`` is not held and the current
+sources leak more than in the legal power-down at the fast hot corners.
+
+With en = pd = 0 every switch on pd is open and the reference's foot is cut, so nothing holds
+``vg``, ``vc``, ``o1`` or ``out``. The start-up branch lifts the reference's foot onto ``vg``, and
+the pair's sources rise above their wells. The output floats at a level that depends on the corner.
+The current is small, but the pair's sources sit up to about 0.5 V forward above their wells at the
+crossings, which a junction of the pair must not be made to carry. The tables give both states at
+the four corners, from the sleep and illegal benches of |follower run|, and at the crossings, from
+|crossings run|.
+
+.. include:: generated/pin_states.rst
+
+Pin rule
+~~~~~~~~
+
+Drive en and pd as complements. Every change between enabled and powered down must pass through
+en = pd = 1, which is powered down, and never through en = pd = 0:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Order of the edges
+   * - Enabled to powered down
+     - raise pd first, then lower en
+   * - Powered down to enabled
+     - raise en first, then lower pd
+
+There is no circuit fix for the en = pd = 0 state, so this rule stands in for one, and the state
+stands in the pending list as both_pins_low.
+
+Known limits
+~~~~~~~~~~~~
+
+At the crossings outside the specification's four corners the open-loop gain at 0.6 V falls just
+under 60 dB in the fast corners at 1.08 V (59.69 dB at ff_1p08V_85C in the crossings record of
+``make crossings``, input core extracted). There the driver's VGS is lowest and leaves the cascode at
+its VDS,sat. The design notes give the reasons, and the item stands in the pending list.
+
+The input noise at 100 kHz misses its stretch goal at the typical corner (row input_noise below).
+Most of it is the pair's shot noise and the mirror, and only more pair current would lower it.
+
+Stretch rows
+~~~~~~~~~~~~
+
+These rows are printed by the sign-off and gate nothing. They hold the specification's stretch rows
+and the rows of our own: the pair's bulk factor, the headroom of the first stage, the illegal pin
+states, the probe's loading, the settled output's distance from the input, the offset at the ends
+of the range and the overshoots.
+
+.. include:: generated/stretch_rows.rst

@@ -1,0 +1,15 @@
+include = "tests/cases/datasheet/limits.toml"
+
+[[spec]]
+name = "headroom_top"
+about = "Least vdd - s over the input range"
+figure = "range.vdd_minus_s_min_v"
+unit = "V"
+stretch = true
+
+[[spec]]
+name = "model_second_pole"
+about = "Second pole of the model"
+figure = "model.second_pole_hz"
+unit = "Hz"
+stretch = true

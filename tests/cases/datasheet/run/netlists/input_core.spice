@@ -1,0 +1,3 @@
+* input_core, extracted by Magic
+.subckt input_core vdd vss inp inn vg vbp o1 vc pd
+.ends

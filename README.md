@@ -97,11 +97,12 @@ Other targets, run by hand and recorded:
 | `make characterise` | tabulates the candidate devices at the four corners into `characterise/devices.txt` |
 | `make budget` | prints each stage's gain and each device's conductance at three inputs and four corners |
 | `make crossings` | runs the short benches at the corner crossings into `crossings/record.txt` |
+| `make datasheet` | runs the sign-off, the supply bench at every corner and crossing and the pin-state benches at the crossings, then writes the datasheet's tables into `doc/generated/` and its plots into `doc/plots/` (`JOBS=3` limits signoff to three cores) |
 
 ## Tools
 
 The project needs the machine's EDA tools on PATH: xschem, ngspice, Magic and `signoff`, with the
-IHP SG13G2 kit under `$PDK_ROOT`. Python packages (pytest, numpy, klayout) come from PyPI.
+IHP SG13G2 kit under `$PDK_ROOT`. Python packages (pytest, numpy, klayout, matplotlib) come from PyPI.
 `signoff` is the project's sign-off. It runs the benches of `signoff/follower.toml` at every corner
 and holds each figure to the locked limits in `signoff/follower.limits.toml`, a copy of the
 specification's. `signoff/input_core.toml` signs off the drawn core alone (DRC, LVS and its offset
@@ -123,4 +124,4 @@ PASS.
 | `signoff/` | both sign-off configurations, the locked limits and the pending list |
 | `characterise/` | the device table and its generator |
 | `crossings/` | the configuration of the corner crossings, its script and its record |
-| `doc/` | design notes, the design review, the recorded gain attempts and the picture of the core |
+| `doc/` | the datasheet with its generated tables (`doc/generated/`) and plots (`doc/plots/`) and their scripts, design notes, the design review, the recorded gain attempts and the picture of the core |
