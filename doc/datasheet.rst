@@ -191,9 +191,10 @@ Supply current
 
 The table gives the supply current, enabled at 0.6 V input, at the four corners and at the
 crossings that the specification's ranges allow. The specification's limit of 250 uA holds at the
-typical corner only. The constant-gm reference sets every branch current, and its current rises on
-fast devices and with temperature, so at the fast hot corners the follower draws more than 250 uA.
-Size the supply of a column of followers from the largest figure in this table, not from the limit.
+typical corner only. The constant-gm reference sets every branch current, and its current rises
+as its rppd resistor falls and as the temperature rises. The follower therefore draws the most, and
+more than 250 uA, at the fast hot corners with best-case passives. Size the supply of a column of
+followers from the largest figure in this table, not from the limit.
 
 .. include:: generated/supply.rst
 
