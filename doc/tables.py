@@ -16,8 +16,9 @@ from measure.runs import BenchError, read_results, read_table, single  # noqa: E
 
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
-STATUS = re.compile(r"(met|missed|measured|not measured)( on the (schematic|layout))?( \(stretch\))?")
-LIMIT = re.compile(r"(at least|at most) (\S+)|no limit")
+STATUS = re.compile(r"(met|missed|measured|not measured)( on the schematic)?( \(stretch\))?")
+BOUND = re.compile(r"at (least|most) (\S+)")
+UNESCAPED_BAR = re.compile(r"(?<!\\)\|")
 
 # Units shown with a prefix, as (divisor, shown unit)
 SHOWN_UNITS = {"Hz": (1e6, "MHz")}
@@ -49,10 +50,15 @@ def read_config(path):
     rows += config.get("spec", [])
     corners += config.get("corner", [])
     for row in rows:
-        for key in ("name", "about", "figure"):
+        for key in ("name", "figure"):
             if key not in row:
                 raise DatasheetError(f"a [[spec]] row of {path} has no {key}")
     return rows, corners
+
+
+def title(row):
+    """A row's words in signoff's table: its about, else its name."""
+    return row.get("about") or row["name"]
 
 
 # Run folder
@@ -83,7 +89,7 @@ def read_values(run):
 
 
 def read_statuses(run):
-    """{about: (limit, status)} from spec/table.md."""
+    """{title: (limit, status)} from spec/table.md."""
     path = Path(run) / "spec" / "table.md"
     if not path.exists():
         raise DatasheetError(f"{path} is missing")
@@ -95,19 +101,33 @@ def read_statuses(run):
     for number, cell in enumerate(cells[2:], 3):
         if len(cell) != len(TABLE_HEADER):
             raise DatasheetError(f"{path}:{number} has {len(cell)} cells, not {len(TABLE_HEADER)}")
-        about, limit, status = cell[0], cell[1], cell[7]
+        words, limit, status = cell[0], cell[1], cell[7]
         match = STATUS.fullmatch(status)
-        if not LIMIT.fullmatch(limit) or not match:
-            raise DatasheetError(f"{path}:{number} has a limit or status that is not understood: {limit!r}, {status!r}")
-        statuses[about] = (limit, match[1])
+        if not match:
+            raise DatasheetError(f"{path}:{number} has a status that is not understood: {status!r}")
+        statuses[words] = (parse_limit(path, number, limit), match[1])
     return statuses
+
+
+def parse_limit(path, number, text):
+    """{'min': ..., 'max': ...} from 'at least 60', 'at most 3', both joined by a comma, or 'no limit'."""
+    if text == "no limit":
+        return {}
+    bounds = {}
+    for part in text.split(", "):
+        match = BOUND.fullmatch(part)
+        try:
+            bounds["min" if match[1] == "least" else "max"] = float(match[2])
+        except (TypeError, ValueError):
+            raise DatasheetError(f"{path}:{number} has a limit that is not understood: {text!r}") from None
+    return bounds
 
 
 def split_markdown(path, number, line):
     line = line.strip()
     if not (line.startswith("|") and line.endswith("|")):
         raise DatasheetError(f"{path}:{number} is not a table line: {line!r}")
-    return [cell.strip() for cell in line[1:-1].split("|")]
+    return [cell.strip().replace("\\|", "|") for cell in UNESCAPED_BAR.split(line[1:-1])]
 
 
 def core_netlist(run):
@@ -131,7 +151,7 @@ def source(figure, netlist, core):
     if netlist == "layout":
         return "extracted core"
     # signoff 1.6c writes "schematic" here for rows that ran on the extracted core, so the run's netlist decides
-    if netlist in ("schematic", None):
+    if netlist in ("schematic", "configured", None):
         return SOURCES[core]
     raise DatasheetError(f"the netlist column says {netlist!r}, which names no known source")
 
@@ -195,18 +215,11 @@ def margin(row, value):
     return min(distances) if distances else None
 
 
-def check_limit(row, limit, where):
+def check_limit(row, bounds, where):
     """The run's table must show the configuration's limit, or the run was made with another one."""
-    match = LIMIT.fullmatch(limit)
-    wanted = {"at least": row.get("min"), "at most": row.get("max")}
-    if match[1] is None:
-        same = "min" not in row and "max" not in row
-    else:
-        bound = wanted[match[1]]
-        same = bound is not None and math.isclose(float(match[2]), bound, rel_tol=1e-6) and len(
-            [key for key in ("min", "max") if key in row]) == 1
-    if not same:
-        raise DatasheetError(f"{where} shows the limit of {row['name']} as {limit!r}, which the configuration does not give")
+    wanted = {key: row[key] for key in ("min", "max") if key in row}
+    if bounds.keys() != wanted.keys() or not all(math.isclose(bounds[key], wanted[key], rel_tol=1e-6) for key in wanted):
+        raise DatasheetError(f"{where} shows the limit of {row['name']} as {bounds}, not the configuration's {wanted}")
 
 
 # Tables
@@ -221,16 +234,16 @@ def signoff_lines(config, run, label):
     for line in values:
         if line["row"] not in names:
             raise DatasheetError(f"{run}: values.csv names the row {line['row']}, which {config} does not hold")
-    abouts = {row["about"] for row in rows}
-    for about in statuses:
-        if about not in abouts:
-            raise DatasheetError(f"{run}: table.md holds the row {about!r}, which {config} does not hold")
+    titles = {title(row) for row in rows}
+    for words in statuses:
+        if words not in titles:
+            raise DatasheetError(f"{run}: table.md holds the row {words!r}, which {config} does not hold")
     lines = []
     for row in rows:
-        if row["about"] not in statuses:
+        if title(row) not in statuses:
             raise DatasheetError(f"{run}: table.md has no line for {row['name']}, so the run was made with another configuration")
-        limit, status = statuses[row["about"]]
-        check_limit(row, limit, f"{run}/spec/table.md")
+        bounds, status = statuses[title(row)]
+        check_limit(row, bounds, f"{run}/spec/table.md")
         unit = row.get("unit", "")
         measured = [line for line in values if line["row"] == row["name"]]
         common = {"row": row["name"], "limit": limit_text(row), "status": status, "run": label,

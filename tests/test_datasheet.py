@@ -42,13 +42,17 @@ def test_rows_of_a_known_run():
     assert lines["supply_current", "tt_1p20V_27C"]["margin"] == "40.8 uA"
     assert lines["headroom_top", "ff_1p32V_85C"]["margin"] == ""
     assert lines["headroom_top", "ff_1p32V_85C"]["stretch"]
+    both = lines["model_gain_error", "tt_1p20V_27C"]
+    assert (both["limit"], both["margin"], both["status"]) == ("-1 dB to 1 dB", "0.5 dB", "met")
 
 
 def test_sources_come_from_the_figure_and_the_run_not_the_netlist_column():
     lines = by_place(tables.signoff_lines(CONFIG, CASES / "run", "follower"))
     # values.csv says schematic on every line, and the run's netlist says extracted
     assert lines["open_loop_gain", "tt_1p20V_27C"]["source"] == "extracted core"
+    assert lines["headroom_top", "ff_1p32V_85C"]["source"] == "extracted core"
     assert lines["model_second_pole", "tt_1p20V_27C"]["source"] == "model"
+    assert lines["model_gain_error", "tt_1p20V_27C"]["source"] == "model"
     missing = lines["model_ugb", ""]
     assert (missing["figure"], missing["source"], missing["status"]) == ("not measured", "model", "not measured")
 
@@ -56,6 +60,8 @@ def test_sources_come_from_the_figure_and_the_run_not_the_netlist_column():
 def test_source_of_a_schematic_run_and_of_a_drawn_block(tmp_path):
     run = copy_run(tmp_path)
     assert tables.source("loop.gain_db", "layout", "schematic") == "extracted core"
+    with pytest.raises(DatasheetError):
+        tables.source("loop.gain_db", "spice", "extracted")
     (run / "netlists" / "input_core.spice").rename(run / "netlists" / "input_core.schematic.spice")
     lines = by_place(tables.signoff_lines(CONFIG, run, "follower"))
     assert lines["open_loop_gain", "tt_1p20V_27C"]["source"] == "schematic"

@@ -13,3 +13,11 @@ about = "Second pole of the model"
 figure = "model.second_pole_hz"
 unit = "Hz"
 stretch = true
+
+[[spec]]
+name = "model_gain_error"
+figure = "model.gain_error_db"
+min = -1
+max = 1
+unit = "dB"
+stretch = true

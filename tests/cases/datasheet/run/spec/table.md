@@ -6,3 +6,4 @@
 | Python model against the transistors: unity-gain bandwidth error | at most 15 |  | % |  |  |  | not measured |
 | Least vdd - s over the input range | no limit | 0.291 | V | tt_1p20V_27C | 0.291 | 0.3726 | measured on the schematic (stretch) |
 | Second pole of the model | no limit | 4.1e+07 | Hz | tt_1p20V_27C | 4.1e+07 | 4.1e+07 | measured on the schematic (stretch) |
+| model_gain_error | at least -1, at most 1 | 0.5 | dB | tt_1p20V_27C | 0.5 | 0.5 | met (stretch) |
