@@ -171,8 +171,8 @@ loop bench of |follower run|.
 
 The gain and phase margin over the input range at every corner come from the range bench of the
 same run. The dashed lines are the specification's limits. The gain is lowest at the bottom of the
-range in the slow hot corner, where the driver has only 0.1 V across it, and at the top of the range
-in the fast hot corner, where the output stage's load runs out of headroom.
+range, where the driver has only 0.1 V across it, most of all in the slow hot corner. It falls again
+at the top of the range, where the output stage's load has only 0.15 V.
 
 .. image:: plots/range.png
 
@@ -191,10 +191,10 @@ Supply current
 
 The table gives the supply current, enabled at 0.6 V input, at the four corners and at the
 crossings that the specification's ranges allow. The specification's limit of 250 uA holds at the
-typical corner only. The constant-gm reference sets every branch current, and its current rises
-as its rppd resistor falls and as the temperature rises. The follower therefore draws the most, and
-more than 250 uA, at the fast hot corners with best-case passives. Size the supply of a column of
-followers from the largest figure in this table, not from the limit.
+typical corner only. The constant-gm reference sets every branch current, and its current follows
+its rppd resistor and rises with temperature. The follower therefore draws the most, and more than
+250 uA, at the fast hot corners with best-case passives. Size the supply of a column of followers
+from the largest figure in this table, not from the limit.
 
 .. include:: generated/supply.rst
 
@@ -206,7 +206,7 @@ current flows out of the input pin into the source. A source of resistance R the
 follower's input by the current times R, and the output follows it. Each microampere gives 1 mV of
 error per kilohm of source resistance, so the last column of the table is the error per kilohm at
 each input. For a given error budget, keep the source resistance below the budget divided by the
-current at the lowest input used. The current falls by about a factor of four every 0.1 V, and
+current at the lowest input used. The current falls by a factor of four to five every 0.1 V, and
 changes sign near 0.75 V, where the pair's junctions stop conducting and only leakage is left.
 Every corner is simulated at 85 C, so ss_1p08V_m20C gives the same figures as ss_1p08V_85C. The
 figures come from the input_current bench of |follower run|, with the input swept at its source
@@ -239,11 +239,11 @@ sources leak more than in the legal power-down at the fast hot corners.
 
 With en = pd = 0 every switch on pd is open and the reference's foot is cut, so nothing holds
 ``vg``, ``vc``, ``o1`` or ``out``. The start-up branch lifts the reference's foot onto ``vg``, and
-the pair's sources rise above their wells. The output floats at a level that depends on the corner.
-The current is small, but the pair's sources sit up to about 0.5 V forward above their wells at the
-crossings, which a junction of the pair must not be made to carry. The tables give both states at
-the four corners, from the sleep and illegal benches of |follower run|, and at the crossings, from
-|crossings run|.
+the pair's sources rise above their wells. The supply current stays small, but the output floats
+at a level that depends on the corner, and the pair's sources sit up to about 0.5 V forward above
+their wells at the crossings. That is the forward bias that the power-down is designed to avoid.
+The tables give both states at the four corners, from the sleep and illegal benches of
+|follower run|, and at the crossings, from |crossings run|.
 
 .. include:: generated/pin_states.rst
 
@@ -271,8 +271,8 @@ Known limits
 ~~~~~~~~~~~~
 
 At the crossings outside the specification's four corners the open-loop gain at 0.6 V falls just
-under 60 dB in the fast corners at 1.08 V (59.69 dB at ff_1p08V_85C in the crossings record of
-``make crossings``, input core extracted). There the driver's VGS is lowest and leaves the cascode at
+under 60 dB in the fast corners at 1.08 V (59.69 dB at ff_1p08V_85C, from ``make crossings`` on
+commit 20b6159, input core extracted). There the driver's VGS is lowest and leaves the cascode at
 its VDS,sat. The design notes give the reasons, and the item stands in the pending list.
 
 The input noise at 100 kHz misses its stretch goal at the typical corner (row input_noise below).
