@@ -1,6 +1,7 @@
 """What the datasheet's plot scripts share: the command line, the run's folders and the saved picture."""
 
 import sys
+import tomllib
 from pathlib import Path
 
 import matplotlib
@@ -14,10 +15,9 @@ sys.path.insert(0, str(ROOT))
 
 from measure.runs import BenchError  # noqa: E402
 
+LIMITS = tomllib.loads((ROOT / "signoff" / "follower.limits.toml").read_text())
+CORNERS = [corner["name"] for corner in LIMITS["corner"]]
 TYPICAL = "tt_1p20V_27C"
-
-# The specification's four corners, in the order of its limits
-CORNERS = ["tt_1p20V_27C", "ss_1p08V_m20C", "ss_1p08V_85C", "ff_1p32V_85C"]
 
 SIZE_INCHES = (6, 4)
 DPI = 100

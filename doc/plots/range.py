@@ -1,9 +1,8 @@
 """python3 doc/plots/range.py RUN PICTURE.png: loop gain and phase margin over the input range, every corner."""
 
 import sys
-import tomllib
 
-from plotting import CORNERS, ROOT, bench_folder, figure, run_script
+from plotting import CORNERS, LIMITS, bench_folder, figure, run_script
 
 from measure import loop  # noqa: E402
 from measure.runs import BenchError, check_log, read_results, read_table  # noqa: E402
@@ -11,9 +10,8 @@ from measure.runs import BenchError, check_log, read_results, read_table  # noqa
 
 def limits():
     """The specification's least gain and phase margin over the range."""
-    rows = tomllib.loads((ROOT / "signoff" / "follower.limits.toml").read_text())["spec"]
-    found = {row["name"]: row["min"] for row in rows if row["name"] in ("gain_over_range", "stability")}
-    if len(found) != 2:
+    found = {row["name"]: row.get("min") for row in LIMITS["spec"] if row["name"] in ("gain_over_range", "stability")}
+    if len(found) != 2 or None in found.values():
         raise BenchError("the limits hold no minimum for gain_over_range and stability")
     return found["gain_over_range"], found["stability"]
 
