@@ -154,8 +154,9 @@ status is the sign-off's verdict on the row as a whole. The source column tells 
 comes from the schematic, from the whole buffer with the extracted core, or from the Python model.
 Note that signoff prints "on the schematic" in its own tables for rows that ran on the extracted
 core, which is a wording fault of the tool that stands in the pending list. The table takes the
-source from each run's netlist instead. The model and its bench are not built yet, so the model's
-row is not measured.
+source from each run's netlist instead. The rows model_ugb and model_phase_margin come from the
+Python model, whose bench simulates the blocks at each corner, computes the model and compares it
+with the whole follower's loop at the same corner (section Model of the design notes).
 
 .. include:: generated/signoff_rows.rst
 
@@ -264,8 +265,7 @@ en = pd = 1, which is powered down, and never through en = pd = 0:
    * - Powered down to enabled
      - raise en first, then lower pd
 
-There is no circuit fix for the en = pd = 0 state, so this rule stands in for one, and the state
-stands in the pending list as both_pins_low.
+There is no circuit fix for the en = pd = 0 state, so this rule stands in for one.
 
 Known limits
 ~~~~~~~~~~~~
@@ -284,6 +284,7 @@ Stretch rows
 These rows are printed by the sign-off and gate nothing. They hold the specification's stretch rows
 and the rows of our own: the pair's bulk factor, the headroom of the first stage, the illegal pin
 states, the probe's loading, the settled output's distance from the input, the offset at the ends
-of the range and the overshoots.
+of the range, the overshoots, and the model against the transistors on gain, phase margin and noise
+with its offset from the kit's mismatch figures.
 
 .. include:: generated/stretch_rows.rst

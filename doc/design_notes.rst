@@ -586,7 +586,7 @@ Every crossing starts, wakes within 0.71 to 1.28 us and starts up from a 1 us ra
 0.91 us, and the power-down current is at most 118.3 nA. The gain at 0.6 V falls under 60 dB in the two fast corners at 1.08 V (59.69 and
 59.96 dB). There the driver's VGS is lowest and leaves MC4 at its VDS,sat, as at ff_1p32V_85C,
 where the row holds by 0.14 dB. This stands in the pending list. With en = pd = 0 the pair's sources
-sit up to 526 mV above their wells (ss_1p32V_m20C).
+sit up to 526 mV above their wells (ff_1p08V_m20C).
 
 Noise
 -----

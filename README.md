@@ -79,14 +79,23 @@ worst settling time:
 make frame
 ```
 
-The test command runs the project's own tests (measurement code, device roles, our rule measure),
-draws the input core, prints the open items and runs the whole sign-off of both configurations:
+The test command runs the project's own tests (measurement code, device roles, the model's
+arithmetic, the datasheet's tables and plots, our rule measure), draws the input core, prints the open items and runs the whole sign-off of both configurations:
 
 ```
 make test
 ```
 
 CI runs `.ci/run`, which checks that the tools are there and calls `make test`.
+
+The Python model runs inside the sign-off as the bench `model`, which simulates the blocks at each
+corner, writes the model's parameters into its run folder as `parameters.txt` and compares the
+model with the whole follower. The model reads such a file on its own as well, and prints its
+stage gains, poles and zeros, bandwidth, phase margin, offset and noise with their split by device:
+
+```
+python3 -m model build/signoff/follower/spec/model/tt_1p20V_27C/parameters.txt
+```
 
 Other targets, run by hand and recorded:
 
@@ -118,9 +127,10 @@ PASS.
 | `xschem/` | the three leaf cells: bias_reference, input_core, output_stage, each written by its script in `xschem/draw/` |
 | `layout/` | the Magic script that draws the input core, our rule measure and the picture script |
 | `spice/` | the amplifier (leaves and estimated wire loads) and the follower (inn tied to out) |
-| `benches/` | one ngspice deck a bench; each writes its raw results into its run folder |
+| `benches/` | one ngspice deck a bench; each writes its raw results into its run folder. `benches/blocks/` holds the block decks of the model bench |
 | `measure/` | the Python code that turns a bench's raw results into the figures that signoff judges |
-| `tests/` | tests of the measurement and rule code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `model/` | the Python model of the follower and its command bench, which takes the model's parameters from the block decks |
+| `tests/` | tests of the measurement, model, datasheet and rule code, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | both sign-off configurations, the locked limits and the pending list |
 | `characterise/` | the device table and its generator |
 | `crossings/` | the configuration of the corner crossings, its script and its record |
