@@ -640,8 +640,8 @@ referred to the input by its gm or current over gmb1. The noise is the sum over 
 each block's short-circuit noise current, the first stage's over |Gm| and the output stage's over
 the driver and the load on ``o1``.
 
-The table gives the model against the transistors from ``signoff sim signoff/follower.toml model``
-on commit 7e4bd7e (input core extracted, reference and output stage as schematics). The row
+The table gives the model against the transistors from the model bench in the sign-off of commit
+9fcae5a (input core extracted, reference and output stage as schematics). The row
 model_ugb allows 15 %, and we aimed at 5 %.
 
 ==============  ============  ============  =========  ==============  ============  =============
@@ -664,9 +664,9 @@ couplings through ``vbp`` are taken as a conductance and a capacitance.
 
 The model's phase margin is held to the specification's 55 degrees as a row of our own,
 model_phase_margin. The fault ``small_miller_cap`` draws CC at 12 x 12 um, a ninth of its area.
-In our run of the model bench on a patched copy at the four corners, the transistors then crossed
-unity at 20 to 28 MHz with 3.9 to 7.9 degrees of margin, and the model at 21 to 30 MHz with 9.2 to
-13.8 degrees, so both phase_margin and model_phase_margin fail.
+In the fault runs of the same sign-off the transistors then cross unity at 20 to 28 MHz with 3.9
+to 7.9 degrees of margin over the four corners, and the model at 21 to 30 MHz with 9.2 to 13.8
+degrees, so both phase_margin and model_phase_margin fail.
 
 Failures met on the way
 -----------------------

@@ -1,6 +1,5 @@
 """The model bench: block runs, the model, and the whole follower's loop at the same corner."""
 
-import math
 import os
 import re
 import subprocess

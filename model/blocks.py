@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy
 
 from measure import devices
-from measure.runs import BenchError, check_reference, read_results, single
+from measure.runs import BenchError, check_reference, read_results, read_table
 
 from .equations import COUPLINGS, OFFSET_DEVICES, Parameters
 
@@ -37,20 +37,13 @@ def port_admittances(folder):
     turned."""
     frequency, matrix = None, None
     for column, port in enumerate(PORTS):
-        path = Path(folder) / f"ports_{port}.txt"
-        if not path.exists():
-            raise BenchError(f"{path} is missing")
-        try:
-            table = numpy.loadtxt(path, ndmin=2)
-        except ValueError as error:
-            raise BenchError(f"{path} cannot be read: {error}") from None
-        if table.shape[1] != 3 * len(PORTS) or len(table) < 2 or not numpy.all(numpy.isfinite(table)):
-            raise BenchError(f"{path} is not a table of {len(PORTS)} complex currents")
+        name = f"ports_{port}.txt"
+        table = read_table(folder, name, 3 * len(PORTS))
         if frequency is None:
             frequency = table[:, 0]
             matrix = numpy.zeros((len(frequency), len(PORTS), len(PORTS)), complex)
         elif len(table) != len(frequency) or not numpy.allclose(table[:, 0], frequency):
-            raise BenchError(f"{path} has other frequencies than {PORTS[0]}")
+            raise BenchError(f"{name} has other frequencies than ports_{PORTS[0]}.txt")
         for row in range(len(PORTS)):
             matrix[:, row, column] = -(table[:, 3 * row + 1] + 1j * table[:, 3 * row + 2])
     return frequency, matrix

@@ -34,13 +34,14 @@ and power-down are pins, and the macro holds no logic. In power-down the output 
 
 ## Results
 
-The figures below come from the sign-off of commit 46a53c3, run as `make test` in a fresh clone
-with an empty HOME (signoff 1.6c). The input core runs as extracted from its drawn layout, and the
-reference and output stage as their schematics. signoff labels every row "on the schematic", which
-is its own wording; its note and netlists show the extracted core. The typical column is
-tt_1p20V_27C, and the worst column is the worst of the four corners of the specification (typical,
-slow at 1.08 V and -20 C, slow at 1.08 V and 85 C, fast at 1.32 V and 85 C), or of the corners that
-the row names.
+The figures below come from the sign-off of commit 9fcae5a, run by `make datasheet` (signoff 1.6c).
+Both configurations end SIGNOFF PASS, and the three planted faults of the follower are caught. The
+input core runs as extracted from its drawn layout, and the reference and output stage as their
+schematics. signoff labels every row "on the schematic", which is its own wording; its note and
+netlists show the extracted core. The typical column is tt_1p20V_27C, and the worst column is the
+worst of the four corners of the specification (typical, slow at 1.08 V and -20 C, slow at 1.08 V
+and 85 C, fast at 1.32 V and 85 C), or of the corners that the row names. The datasheet gives every
+row at every corner.
 
 | Row | Limit | Typical | Worst | Status |
 |---|---|---|---|---|
@@ -57,7 +58,8 @@ the row names.
 | startup, 1 us and 100 us ramps | 2 us or less | 0.50 us | 1.06 us (ss, 1.08 V, -20 C) | met |
 | function_typical, frame sequence | 2 us or less | 0.94 us | (typical only) | met |
 | function, frame sequence | 2 us or less | 0.94 us | 1.45 us (ss, 1.08 V, -20 C) | met |
-| model_ugb | 15 % or less | | | not built |
+| model_ugb, model against transistors | 15 % or less | 3.8 % | 4.2 % (ss, 1.08 V, 85 C) | met |
+| model_phase_margin (our own row) | 55 deg or more | 100.7 deg | 91.7 deg (ff, 1.32 V, 85 C) | met |
 | input_noise at 100 kHz (stretch) | 40 nV/rtHz or less | 54.9 nV/rtHz | (typical only) | unmet, gates nothing |
 | input_current at 85 C (reported) | none | 6.1 uA | 6.1 uA (tt process at 85 C) | reported |
 
@@ -117,8 +119,7 @@ and holds each figure to the locked limits in `signoff/follower.limits.toml`, a 
 specification's. `signoff/input_core.toml` signs off the drawn core alone (DRC, LVS and its offset
 row) against `signoff/input_core.limits.toml`. Its last line is the verdict, and
 only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list, which is the state of the follower in this version. The core alone signs off with SIGNOFF
-PASS.
+list. Both the follower and the core alone sign off with SIGNOFF PASS in this version.
 
 ## Layout of the repository
 
