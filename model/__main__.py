@@ -21,7 +21,7 @@ def figures(path):
     print(f"Cc {1e12 * model.cc:.3f} pF, Rz {1e-3 * model.rz:.2f} kohm, Cdb2 {1e15 * model.cdb2:.0f} fF")
     for name, value in equations.poles_and_zeros(model).items():
         print(f"{name} {value:.4g}")
-    print(f"ugb {ugb:.4g} Hz, phase margin {margin:.1f} deg")
+    print(f"ugb {ugb:.4g} Hz (gmb1 / (2 pi Cc) gives {equations.estimated_ugb_hz(model):.4g}), phase margin {margin:.1f} deg")
     print(f"offset sigma {1e3 * equations.offset_sigma_v(model):.3f} mV")
     for device, part in sorted(equations.offset_split(model).items(), key=lambda item: -item[1]):
         print(f"  {device} {1e3 * part ** 0.5:.3f} mV")

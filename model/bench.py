@@ -146,6 +146,7 @@ def report(model, ugb, step, folder):
           f"Rz {1e-3 * model.rz:.2f} kohm, Cdb2 {1e15 * model.cdb2:.0f} fF, stages {first:.1f} and {second:.1f}")
     for name, value in equations.poles_and_zeros(model).items():
         print(f"model: {name} {value:.4g}")
+    print(f"model: gmb1 / (2 pi Cc) {equations.estimated_ugb_hz(model):.4g}")
     show("gain_db", equations.gain_db(model))
     show("ugb_hz", ugb)
     show("pm_deg", margin)
