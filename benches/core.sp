@@ -3,14 +3,14 @@
 .param vin=0.6
 .param split=0
 
-* Bias as the closed-loop follower sets it at 0.6 V input and tt_1p20V_27C: vbp, vg and vc from the
-* reference, and o1 where the output stage holds it (the driver's gate). The four values are read
-* at the end of a 40 us transient of the follower after enable, with the extracted core; its operating
-* point gives the same four values. The row runs at that corner only.
+* Bias as the closed-loop follower sets it at 0.6 V input and tt_1p20V_27C: vbp, vg, vbn and vc from
+* the reference, and o1 where the output stage holds it (the driver's gate), from the follower's
+* operating point. The row runs at that corner only.
 .param vbp_level=0.7801
-.param vg_level=0.4240
-.param vc_level=0.3712
-.param o1_level=0.3803
+.param vg_level=0.1071
+.param vbn_level=0.3097
+.param vc_level=0.9334
+.param o1_level=0.7666
 
 * supply and bias
 Vdd vdd 0 {vdd}
@@ -18,6 +18,8 @@ Vbp vbp_source 0 {vbp_level}
 Rbp vbp_source vbp 1k
 Vg vg_source 0 {vg_level}
 Rg vg_source vg 1k
+Vbn vbn_source 0 {vbn_level}
+Rbn vbn_source vbn 1k
 Vc vc_source 0 {vc_level}
 Rc vc_source vc 1k
 Vo1 o1 0 {o1_level}
@@ -29,7 +31,7 @@ Rinp inp_source inp 1k
 Vinn inn_source 0 {vin - split / 2}
 Rinn inn_source inn 1k
 
-xcore vdd 0 inp inn vg vbp o1 vc pd input_core
+xcore vdd 0 inp inn vg vbp vbn vc o1 pd input_core
 
 .control
 op
@@ -39,17 +41,17 @@ op
 
 * both operating points are read from their own plots, since a new analysis hides the last one's
 let imbalance = -op1.vo1#branch
-let tail = -op1.vdd#branch
+let supply = -op1.vdd#branch
 let gmb = (-op2.vo1#branch - imbalance) / 1e-3
 
-* A failed operating point gives no figure: the tail must carry its 40 uA and the pair must steer it.
-if tail < 20u or tail > 80u or gmb < 10u
-  echo "core: no figure, tail $&tail A, bulk transconductance $&gmb S"
+* A failed operating point gives no figure: the core must draw its 60 uA and the pair must steer it.
+if supply < 30u or supply > 120u or gmb < 10u
+  echo "core: no figure, supply $&supply A, bulk transconductance $&gmb S"
 else
   let offset = -imbalance / gmb * 1000
-  let tail_ua = tail * 1e6
+  let supply_ua = supply * 1e6
   let gmb_us = gmb * 1e6
-  echo "tail_ua = $&tail_ua"
+  echo "supply_ua = $&supply_ua"
   echo "gmb_us = $&gmb_us"
   echo "offset_mv = $&offset"
 end

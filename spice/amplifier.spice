@@ -1,9 +1,9 @@
 * Amplifier: the three leaf cells and the estimated wire loads between them
 
 .subckt amplifier vdd vss inp inn out en pd
-xbias vdd vss en pd vbp vg vc bias_reference
-xcore vdd vss inp inn vg vbp o1 vc pd input_core
-xout vdd vss o1 out vbp pd output_stage
+xbias vdd vss en pd vbp vg vbn vc vbo va bias_reference
+xcore vdd vss inp inn vg vbp vbn vc o1 pd input_core
+xout vdd vss o1 out vbo en pd va output_stage
 
 * input wells
 * Magic extracts no n-well to substrate capacitance on this kit, so each input well keeps its
@@ -17,8 +17,8 @@ xwell_inp inp vss cparasitic c=123f
 xwell_inn inn vss cparasitic c=123f
 
 * wires between the leaves
-* vbp runs from the reference to the tail and across the whole output load, about 300 um of Metal2
-xwire_vbp vbp vss cparasitic c=50f
+* vbp runs from the reference to the tail, about 150 um of Metal2
+xwire_vbp vbp vss cparasitic c=30f
 * The extraction holds vg and o1 inside the core only. Their runs to the reference and to the
 * output stage keep the estimate of the whole run, about 150 um each, which counts the part inside
 * the core twice.
@@ -26,6 +26,10 @@ xwire_vg vg vss cparasitic c=30f
 xwire_o1 o1 vss cparasitic c=30f
 * out runs from the driver and load to the pin and back to the inn well, about 200 um of wide Metal3
 xwire_out out vss cparasitic c=40f
-* vc runs beside vg from the reference to the mirror row, about 150 um of Metal2
+* vc and vbn run beside vg from the reference to the sink and cascode rows, about 150 um of Metal2
 xwire_vc vc vss cparasitic c=30f
+xwire_vbn vbn vss cparasitic c=30f
+* vbo and va run from the reference to the output stage, about 150 um of Metal2
+xwire_vbo vbo vss cparasitic c=30f
+xwire_va va vss cparasitic c=30f
 .ends

@@ -3,7 +3,8 @@
 import sys
 from pathlib import Path
 
-PMOS, NMOS = "sg13g2_pr/sg13_lv_pmos.sym", "sg13g2_pr/sg13_lv_nmos.sym"
+# kind: p and n are the lv devices, nh the hv NMOS
+SYMBOLS = {"p": "sg13_lv_pmos", "n": "sg13_lv_nmos", "nh": "sg13_hv_nmos"}
 RPPD, CMIM = "sg13g2_pr/rppd.sym", "sg13g2_pr/cap_cmim.sym"
 
 class Sheet:
@@ -11,9 +12,8 @@ class Sheet:
         self.items, self.wires, self.pins, self.count = [], [], [], 0
 
     def mos(self, kind, name, x, y, w, l, ng, flip=False, note=None, note_at=None):
-        sym = PMOS if kind == "p" else NMOS
-        model = "sg13_lv_pmos" if kind == "p" else "sg13_lv_nmos"
-        self.items.append(f"C {{{sym}}} {x} {y} 0 {1 if flip else 0} {{name={name}\nl={l}\nw={w}\nng={ng}\nm=1\nmodel={model}\nspiceprefix=X\n}}")
+        model = SYMBOLS[kind]
+        self.items.append(f"C {{sg13g2_pr/{model}.sym}} {x} {y} 0 {1 if flip else 0} {{name={name}\nl={l}\nw={w}\nng={ng}\nm=1\nmodel={model}\nspiceprefix=X\n}}")
         s = -1 if flip else 1
         if kind == "p":
             pins = dict(s=(x + 20 * s, y - 30), d=(x + 20 * s, y + 30))
