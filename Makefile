@@ -64,7 +64,7 @@ characterise: setup
 	python3 characterise/characterise.py
 
 # device conductances of both stages at three inputs and every corner, on the schematic
-CORNERS := tt_1p20V_27C,ss_1p08V_m20C,ss_1p08V_85C,ff_1p32V_85C
+CORNERS := tt_1p20V_27C,ss_1p08V_m20C,ss_1p08V_85C,ff_1p32V_85C,ff_1p08V_85C
 budget: setup netlists
 	signoff sim $(CONFIG) gain_budget --corner $(CORNERS) --schematic
 
@@ -80,7 +80,7 @@ crossings: setup netlists
 # states at the crossings. The commit is read before the runs, and a tree with changes says so.
 # signoff sim exits 1 wherever the supply current passes the limit that holds at the typical corner
 # only, so its status is not used. The tables fail instead on any figure that is missing.
-CROSSINGS := ss_1p32V_m20C,ff_1p08V_85C,ff_1p08V_m20C,sf_1p08V_85C,fs_1p08V_85C,ss_1p08V_m20C_bcs,ff_1p32V_85C_wcs
+CROSSINGS := ss_1p32V_m20C,ff_1p08V_m20C,sf_1p08V_85C,fs_1p08V_85C,ss_1p08V_m20C_bcs,ff_1p32V_85C_wcs
 CROSSINGS_RUN := build/signoff/crossings.sim.supply+sleep+illegal
 COMMIT := $(shell git rev-parse --short HEAD)$(shell git status --porcelain | grep -q . && echo ' with uncommitted changes')
 RUN := build/signoff/follower

@@ -36,10 +36,16 @@ foreach level 0.6 0.1 $top
   echo "reference $&v(xdut.xamp.xbias.rx) $&v(xdut.xamp.xbias.vsr)" >> results.txt
 end
 
+* the tail's VDS,sat at the last enabled operating point; the extracted core numbers its devices
+echo "supply $&v(vdd)" >> results.txt
+show n : vdss > show_tail
+
+* The run ends 20 ns past the last point measured, since a measure at the very end can fail.
 alterparam enabled=0
 alterparam level0=0.6
 reset
-tran 1n 12.5u 0 5n
+save v(out) v(xdut.xamp.xcore.s) v(xdut.xamp.xbias.rx) v(xdut.xamp.xbias.vsr)
+tran 1n 12.52u 0 5n
 meas tran reference_top find v(xdut.xamp.xbias.rx) at=12.5u
 meas tran reference_bottom find v(xdut.xamp.xbias.vsr) at=12.5u
 echo "reference $&reference_top $&reference_bottom" >> results.txt
@@ -47,5 +53,5 @@ echo "event 0.5e-6 3.5e-6 0.6" >> results.txt
 echo "event 3.5e-6 6.5e-6 0.1" >> results.txt
 echo "event 6.5e-6 9.5e-6 $top" >> results.txt
 echo "event 9.5e-6 12.5e-6 0.6" >> results.txt
-wrdata frame.txt v(out)
+wrdata frame.txt v(out) v(xdut.xamp.xcore.s)
 .endc

@@ -24,7 +24,7 @@ xwire out 0 cparasitic c=200f
 tran 1n 2u 0 10n
 meas tran supply_low avg i(vdd) from=1u to=2u
 echo "both_low $&supply_low" > results.txt
-wrdata both_low.txt v(xdut.xamp.xcore.s) v(xdut.xamp.o1) v(xdut.xamp.xcore.m) v(in) v(out)
+wrdata both_low.txt v(xdut.xamp.xcore.s) v(xdut.xamp.xcore.f1) v(xdut.xamp.xcore.f2) v(in) v(out)
 
 alterparam en_level=1
 alterparam pd_level=1
@@ -32,5 +32,5 @@ reset
 tran 1n 2u 0 10n
 meas tran supply_high avg i(vdd) from=1u to=2u
 echo "both_high $&supply_high" >> results.txt
-wrdata both_high.txt v(xdut.xamp.xcore.s) v(xdut.xamp.o1) v(xdut.xamp.xcore.m) v(in) v(out)
+wrdata both_high.txt v(xdut.xamp.xcore.s) v(xdut.xamp.xcore.f1) v(xdut.xamp.xcore.f2) v(in) v(out)
 .endc

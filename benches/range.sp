@@ -37,7 +37,7 @@ foreach point $points
   alterparam vin = $point
   reset
   op
-  echo "point $point $&v(xdut.xcore.s) $&v(xdut.o1) $&v(xdut.xcore.m) $&v(vdd) $&v(xdut.xbias.rx) $&v(xdut.xbias.vsr)" >> results.txt
+  echo "point $point $&v(in) $&v(xdut.xcore.s) $&v(xdut.xcore.f1) $&v(xdut.xcore.f2) $&v(vdd) $&v(out) $&v(xdut.xbias.rx) $&v(xdut.xbias.vsr)" >> results.txt
 
   alter @vprobe[acmag]=1
   alter @iprobe[acmag]=0

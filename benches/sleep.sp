@@ -23,5 +23,5 @@ xwire out 0 cparasitic c=200f
 tran 1n 2u 0 10n
 meas tran supply_average avg i(vdd) from=1u to=2u
 echo "supply $&supply_average" > results.txt
-wrdata sleep.txt v(xdut.xamp.xcore.s) v(xdut.xamp.o1) v(xdut.xamp.xcore.m) v(in) v(out)
+wrdata sleep.txt v(xdut.xamp.xcore.s) v(xdut.xamp.xcore.f1) v(xdut.xamp.xcore.f2) v(in) v(out)
 .endc

@@ -33,12 +33,16 @@ op
 echo "final $&v(out) $&v(in)" > results.txt
 echo "reference $&v(xdut.xamp.xbias.rx) $&v(xdut.xamp.xbias.vsr)" >> results.txt
 let stop = v(ramp) + 3u
+let end = stop + 20n
 set ramp_end = $&v(ramp)
 set stop = $&stop
+set end = $&end
 
+* The run ends 20 ns past the last point measured, since a measure at the very end can fail.
 alterparam powered=0
 reset
-tran 1n $stop 0 10n
+save v(out) v(xdut.xamp.xbias.rx) v(xdut.xamp.xbias.vsr)
+tran 1n $end 0 10n
 meas tran reference_top find v(xdut.xamp.xbias.rx) at=$stop
 meas tran reference_bottom find v(xdut.xamp.xbias.vsr) at=$stop
 echo "reference $&reference_top $&reference_bottom" >> results.txt

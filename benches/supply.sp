@@ -20,7 +20,9 @@ Cload out 0 5p
 xwire out 0 cparasitic c=200f
 
 .control
-tran 1n 4u 0 10n
+* The run ends 20 ns past the last point measured, since a measure at the very end can fail.
+save i(vdd) v(xdut.xamp.xbias.rx) v(xdut.xamp.xbias.vsr)
+tran 1n 4.02u 0 10n
 meas tran supply_average avg i(vdd) from=3u to=4u
 meas tran reference_top find v(xdut.xamp.xbias.rx) at=4u
 meas tran reference_bottom find v(xdut.xamp.xbias.vsr) at=4u

@@ -29,9 +29,11 @@ op
 echo "final $&v(out) $&v(in)" > results.txt
 echo "reference $&v(xdut.xamp.xbias.rx) $&v(xdut.xamp.xbias.vsr)" >> results.txt
 
+* The run ends 20 ns past the last point measured, since a measure at the very end can fail.
 alterparam enabled=0
 reset
-tran 1n 2.7u 0 5n
+save v(out) v(xdut.xamp.xbias.rx) v(xdut.xamp.xbias.vsr)
+tran 1n 2.72u 0 5n
 meas tran reference_top find v(xdut.xamp.xbias.rx) at=2.7u
 meas tran reference_bottom find v(xdut.xamp.xbias.vsr) at=2.7u
 echo "reference $&reference_top $&reference_bottom" >> results.txt

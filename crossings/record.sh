@@ -5,7 +5,7 @@ cd "$(dirname "$0")/.."
 
 config=crossings/crossings.toml
 record=crossings/record.txt
-corners=ss_1p32V_m20C,ff_1p08V_85C,ff_1p08V_m20C,sf_1p08V_85C,fs_1p08V_85C,ss_1p08V_m20C_bcs,ff_1p32V_85C_wcs
+corners=ss_1p32V_m20C,ff_1p08V_m20C,sf_1p08V_85C,fs_1p08V_85C,ss_1p08V_m20C_bcs,ff_1p32V_85C_wcs
 
 # gain (loop, range), power-down (sleep, illegal), reference (wake, startup on the 1 us ramp)
 commands=(

@@ -394,7 +394,7 @@ def millivolts(volts):
 
 
 def last_output(folder, name):
-    """The output at the end of a wrdata run of s, o1, m, in and out, in volts."""
+    """The output at the end of a wrdata run of s, f1, f2, in and out, in volts."""
     return read_table(folder, name, 10)[-1, 9]
 
 

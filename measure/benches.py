@@ -36,20 +36,21 @@ def range_bench(folder):
     points = values.get("point", [])
     if not points:
         raise BenchError("results.txt has no point")
-    # columns: vin, s, o1, m, vdd, and the two ends of the reference's resistor
-    if any(len(point) != 7 for point in points):
-        raise BenchError("a point in results.txt does not hold vin, s, o1, m, vdd and the reference's two ends")
-    check_reference([(rx, vsr) for *_, rx, vsr in points])
+    # columns: vin, the input pin, s, f1, f2, vdd, out, and the two ends of the reference's resistor
+    if any(len(point) != 9 for point in points):
+        raise BenchError("a point in results.txt does not hold vin, in, s, f1, f2, vdd, out and the reference's two ends")
+    check_reference([point[7:] for point in points])
     inputs = numpy.array([point[0] for point in points])
-    vdd = points[0][4]
+    vdd = points[0][5]
     top = vdd - TOP_BELOW_VDD_V
     if abs(inputs.min() - BOTTOM_V) > 1e-6 or abs(inputs.max() - top) > 1e-6:
         raise BenchError(f"the sweep runs from {inputs.min():.4f} V to {inputs.max():.4f} V, not {BOTTOM_V} V to {top:.4f} V")
     if numpy.diff(numpy.sort(inputs)).max() > STEP_MAX_V + 1e-9:
         raise BenchError(f"the sweep has a step wider than {1000 * STEP_MAX_V:g} mV")
     gains, margins, loading = [], [], []
-    print("range: vin (V), s - o1 (V), s - m (V), vdd - s (V), gain (dB), phase margin (deg), voltage injection alone (dB)")
-    for k, (vin, s, o1, m, vdd_point, _, _) in enumerate(points):
+    print("range: vin (V), s - f1 (V), s - f2 (V), vdd - s (V), out - in (mV), gain (dB), phase margin (deg), "
+          "voltage injection alone (dB)")
+    for k, (vin, pin, s, f1, f2, vdd_point, out, _, _) in enumerate(points):
         voltage_run = read_table(folder, f"range_voltage_{k}", 6)
         frequency, ratio = loop.return_ratio(voltage_run, read_table(folder, f"range_current_{k}", 3))
         gain, _, margin = loop.figures(frequency, ratio)
@@ -57,13 +58,13 @@ def range_bench(folder):
         gains.append(gain)
         margins.append(margin)
         loading.append(alone - gain)
-        print(f"range: {vin:.4f} {s - o1:.4f} {s - m:.4f} {vdd_point - s:.4f} {gain:.2f} {margin:.2f} {alone:.2f}")
+        print(f"range: {vin:.4f} {s - f1:.4f} {s - f2:.4f} {vdd_point - s:.4f} {1000 * (out - pin):.3f} "
+              f"{gain:.2f} {margin:.2f} {alone:.2f}")
     show("gain_min_db", min(gains))
     show("pm_min_deg", min(margins))
-    show("s_minus_o1_min_v", min(s - o1 for _, s, o1, *_ in points))
-    show("s_minus_m_min_v", min(s - m for _, s, _, m, *_ in points))
-    show("drain_margin_min_v", min(s - max(o1, m) for _, s, o1, m, *_ in points))
-    show("vdd_minus_s_min_v", min(vdd_point - s for _, s, _, _, vdd_point, _, _ in points))
+    show("drain_margin_min_v", min(s - max(f1, f2) for _, _, s, f1, f2, *_ in points))
+    show("vdd_minus_s_min_v", min(vdd_point - s for _, _, s, _, _, vdd_point, *_ in points))
+    show("output_error_max_mv", 1000 * max(abs(out - pin) for _, pin, _, _, _, _, out, _, _ in points))
     show("probe_loading_max_db", max(loading))
 
 
@@ -83,10 +84,10 @@ def supply_bench(folder):
 
 def forward_bias(folder, name):
     """Largest forward voltage of the pair's p+ nodes against their wells over a run."""
-    # columns: time and value of s, o1, m, in and out, the pair's p+ nodes and its wells
+    # columns: time and value of s, f1, f2, in and out, the pair's p+ nodes and its wells
     table = read_table(folder, name, 10)
-    s, o1, m, vin, out = (table[:, column] for column in (1, 3, 5, 7, 9))
-    return numpy.max([s - vin, o1 - vin, s - out, m - out])
+    s, f1, f2, vin, out = (table[:, column] for column in (1, 3, 5, 7, 9))
+    return numpy.max([s - vin, f1 - vin, s - out, f2 - out])
 
 
 def sleep_bench(folder):
@@ -118,6 +119,7 @@ def wake_bench(folder):
     times = settled(folder, table, [("wake", start, stop, final, target)])
     show("settle_us", 1e6 * times["wake"])
     show("overshoot_mv", 1000 * settling.overshoot(table[:, 0], table[:, 1], final, start, stop))
+    show("fall_mv", 1000 * settling.fall_back(table[:, 0], table[:, 1], final, start, stop))
 
 
 def startup_bench(folder):
@@ -143,8 +145,9 @@ def frame_bench(folder):
         if round(level, 6) not in finals:
             raise BenchError(f"no final value was simulated for an input of {level} V")
         events.append((f"event_{k}", start, stop, *finals[round(level, 6)]))
-    table = read_table(folder, "frame.txt", 2)
-    times = settled(folder, table, events)
+    # columns: time and value of out, then of the tail's drain s
+    table = read_table(folder, "frame.txt", 4)
+    times = settled(folder, table[:, :2], events)
     overshoots = []
     for (name, start, stop, final, target), seconds in zip(events, times.values()):
         passed = settling.overshoot(table[:, 0], table[:, 1], final, start, stop)
@@ -155,6 +158,13 @@ def frame_bench(folder):
 
     # the first event is the wake, which the wake bench judges; the rest are the input's steps
     show("step_overshoot_max_mv", 1000 * max(overshoots[1:]))
+
+    # the tail's VDS less its VDS,sat at the enabled operating point, from the first step on
+    vdd = single(values, "supply")
+    saturation = max(devices.role_values(devices.read_show(Path(folder) / "show_tail", ("vdss",)),
+                                         devices.core_roles(folder), "MT", "sg13_lv_pmos", "vdss"))
+    steps = table[:, 0] >= events[1][1]
+    show("tail_margin_min_v", vdd - float(numpy.max(table[steps, 3])) - abs(saturation))
 
 
 def noise_bench(folder):
@@ -209,52 +219,59 @@ def bulk_factor_bench(folder):
     show("gmb_over_gm_min", min(ratios))
 
 
-def stage_gains(pair, mirror, output):
+def stage_gains(pair, fold, mirror, output):
     """Each stage's gain and the conductances that load o1 and out, in siemens, from one point's lines."""
-    _, gmb1, gds1, gjd1, gmb2, gjs2, gjd2, _ = pair
-    _, gm4, gmb4, gds4, _, _, _, r4, _ = mirror
-    _, gm6, gds6, _, _, _, gds7, _, _, gdso, gdsh = output
+    _, gmb1, gds1, gjd1, gmb2, gjs2, gjd2 = pair
+    _, gmc, gmbc, gdsc, _, _, gds_sink, _, _, gds_switch = fold
+    _, gds4, _, _, gdso, gdsoa = mirror
+    _, gm6, gds6, _, _, _, gds7, _, _, gdsh = output
     # PSP103 reports the pair's junction conductances with the PMOS sign, so their size is the load
     gjd1, gjs2, gjd2 = abs(gjd1), abs(gjs2), abs(gjd2)
-    if min(gmb2, gm4, gm6, r4) <= 0:
-        raise BenchError("a transconductance or the degeneration is not positive")
-    first = {"M1": gds1, "M1 drain junction": gjd1, "M4 degenerated": gds4 / (1 + (gm4 + gmb4 + gds4) * r4), "MO": gdso}
+    if min(gmb1, gmb2, gmc, gm6) <= 0:
+        raise BenchError("a transconductance is not positive")
+    # the fold node's load degenerates the cascode: 1 / (rc + rf + (gm + gmb) rc rf)
+    fold_load = gds_sink + gds1 + gjd1 + gds_switch
+    cascode = 1 / (1 / gdsc + 1 / fold_load + (gmc + gmbc) / (gdsc * fold_load))
+    first = {"MP4": gds4, "MC1 over f1": cascode, "MO and MOA": gdso + gdsoa}
     second = {"M6": gds6, "M7": gds7, "M2 junctions": gjs2 + gjd2, "MH": gdsh}
-    return gmb2 / sum(first.values()), first, gm6 / sum(second.values()), second
+    transconductance = (gmb1 + gmb2) / 2
+    return transconductance, transconductance / sum(first.values()), first, gm6 / sum(second.values()), second
 
 
 def mirror_pole(pole):
-    """gm3 / (1 + gm3 R3) over the gate capacitances of M3 and M4 and the drain capacitances on m."""
-    _, gm3, r3, *capacitances = pole
-    # an undegenerated diode has r3 = 0
-    if gm3 <= 0 or r3 < 0 or len(capacitances) != 4:
-        raise BenchError("the mirror's pole line is not gm3, R3 and four capacitances")
-    return gm3 / (1 + gm3 * r3) / (2 * numpy.pi * sum(map(abs, capacitances)))
+    """gm3 over the gate capacitances of MP3 and MP4 and the drain capacitances on m."""
+    _, gm3, *capacitances = pole
+    if gm3 <= 0 or len(capacitances) != 4:
+        raise BenchError("the mirror's pole line is not gm3 and four capacitances")
+    return gm3 / (2 * numpy.pi * sum(map(abs, capacitances)))
 
 
 def gain_budget_bench(folder):
     check_log(folder)
     values = read_results(folder)
-    groups = [values.get(key, []) for key in ("pair", "mirror", "output", "nodes", "pole", "reference")]
+    groups = [values.get(key, []) for key in ("pair", "fold", "mirror", "output", "nodes", "pole", "reference")]
     if not all(len(group) == 3 for group in groups):
         raise BenchError(f"results.txt has {[len(group) for group in groups]} points per group, not 3")
     check_reference(groups.pop())
     poles = groups.pop()
     if any(len({round(line[0], 6) for line in lines}) != 1 for lines in zip(*groups)):
         raise BenchError("the lines of one point name different inputs")
-    for place, (pair, mirror, output, nodes), pole in zip(("bottom", "middle", "top"), zip(*groups), poles):
-        vin, vdd, s, m, o1, out, vg = nodes
-        first_gain, first, second_gain, second = stage_gains(pair, mirror, output)
-        print(f"gain_budget: at {vin:.4f} V, out {out:.4f} V, s {s:.4f} V, m {m:.4f} V, o1 {o1:.4f} V, vg {vg:.4f} V")
-        print(f"gain_budget:   s - m {s - m:.4f} V, s - o1 {s - o1:.4f} V, vdd - s {vdd - s:.4f} V")
-        print(f"gain_budget:   M4 VDS {mirror[4]:.4f} V over VDS,sat {mirror[5]:.4f} V, R4 {mirror[7] / 1e3:.3f} kohm, gm4 {1e6 * mirror[1]:.1f} uS, gds4 {1e6 * mirror[3]:.2f} uS")
-        print(f"gain_budget:   M6 VDS {output[3]:.4f} V over VDS,sat {output[4]:.4f} V at {1e6 * output[5]:.1f} uA, M7 VDS {abs(output[7]):.4f} V over VDS,sat {output[8]:.4f} V")
-        for name, gain, loads, transconductance in (("o1", first_gain, first, pair[4]), ("out", second_gain, second, output[1])):
+    for place, (pair, fold, mirror, output, nodes), pole in zip(("bottom", "middle", "top"), zip(*groups), poles):
+        vin, vdd, s, f1, f2, m, o1, out, vg = nodes
+        transconductance, first_gain, first, second_gain, second = stage_gains(pair, fold, mirror, output)
+        print(f"gain_budget: at {vin:.4f} V, out {out:.4f} V, s {s:.4f} V, f1 {f1:.4f} V, f2 {f2:.4f} V, "
+              f"m {m:.4f} V, o1 {o1:.4f} V, vg {vg:.4f} V")
+        print(f"gain_budget:   s - f1 {s - f1:.4f} V, s - f2 {s - f2:.4f} V, vdd - s {vdd - s:.4f} V")
+        print(f"gain_budget:   MN1 VDS {fold[7]:.4f} V over VDS,sat {fold[8]:.4f} V, MC1 VDS {fold[4]:.4f} V over "
+              f"VDS,sat {fold[5]:.4f} V, MP4 VDS {abs(mirror[2]):.4f} V over VDS,sat {mirror[3]:.4f} V")
+        print(f"gain_budget:   M6 VDS {abs(output[3]):.4f} V over VDS,sat {output[4]:.4f} V at {1e6 * abs(output[5]):.1f} uA, "
+              f"M7 VDS {output[7]:.4f} V over VDS,sat {output[8]:.4f} V")
+        for name, loads, gm in (("o1", first, transconductance), ("out", second, output[1])):
             total = sum(loads.values())
             shares = ", ".join(f"{device} {1e6 * conductance:.3g} uS ({100 * conductance / total:.0f} %)" for device, conductance in loads.items())
-            print(f"gain_budget:   {name}: {1e6 * transconductance:.1f} uS into {1e6 * total:.3g} uS, {shares}")
+            print(f"gain_budget:   {name}: {1e6 * gm:.1f} uS into {1e6 * total:.3g} uS, {shares}")
         frequency = mirror_pole(pole)
-        print(f"gain_budget:   mirror pole {frequency / 1e6:.1f} MHz, gm3 {1e6 * pole[1]:.1f} uS over 1 + gm3 R3, {1e12 * sum(map(abs, pole[3:])):.3f} pF on m")
+        print(f"gain_budget:   mirror pole {frequency / 1e6:.1f} MHz, gm3 {1e6 * pole[1]:.1f} uS, {1e12 * sum(map(abs, pole[2:])):.3f} pF on m")
         first_db, second_db = 20 * numpy.log10(first_gain), 20 * numpy.log10(second_gain)
         show(f"first_stage_{place}_db", first_db)
         show(f"second_stage_{place}_db", second_db)

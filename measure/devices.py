@@ -10,7 +10,7 @@ import numpy
 
 from .runs import BenchError
 
-MODELS = {"sg13_lv_pmos", "sg13_lv_nmos", "rppd"}
+MODELS = {"sg13_lv_pmos", "sg13_lv_nmos", "sg13_hv_nmos"}
 
 
 def core_instances(folder):
@@ -43,46 +43,36 @@ def core_instances(folder):
     return instances
 
 
+# (model, gate, a net on the channel) of each role; the extraction may swap drain and source
+ROLES = {
+    "M1": ("sg13_lv_pmos", "vg", "f1"),
+    "M2": ("sg13_lv_pmos", "vg", "f2"),
+    "MT": ("sg13_lv_pmos", "vbp", "s"),
+    "MP3": ("sg13_lv_pmos", "m", "m"),
+    "MP4": ("sg13_lv_pmos", "m", "o1"),
+    "MN1": ("sg13_lv_nmos", "vbn", "f1"),
+    "MN2": ("sg13_lv_nmos", "vbn", "f2"),
+    "MC1": ("sg13_hv_nmos", "vc", "f1"),
+    "MC2": ("sg13_hv_nmos", "vc", "f2"),
+    "MSD": ("sg13_lv_nmos", "pd", "s"),
+    "MF1": ("sg13_lv_nmos", "pd", "f1"),
+    "MF2": ("sg13_lv_nmos", "pd", "f2"),
+}
+
+
 def core_roles(folder):
     """{instance: role} for every device of the input core; dummies are 'dummy'."""
-    roles, chained = {}, []
-    instances = core_instances(folder)
-    # a composite diode's lower device hangs from the inner node of the device that joins m to its gate
-    diode_inner = {net for _, model, nets in instances if model == "sg13_lv_nmos" and nets[1] == "m" and "m" in (nets[0], nets[2])
-                   for net in (nets[0], nets[2])} - {"m", "vss"}
-    for name, model, nets in instances:
+    roles = {}
+    for name, model, nets in core_instances(folder):
         if len(set(nets)) == 1:
             roles[name] = "dummy"
-        elif model == "sg13_lv_pmos" and nets[3] == "inp":
-            roles[name] = "M1"
-        elif model == "sg13_lv_pmos" and nets[3] == "inn":
-            roles[name] = "M2"
-        elif model == "sg13_lv_pmos" and nets[1] == "vbp":
-            roles[name] = "MT"
-        elif model == "sg13_lv_nmos" and nets[1] == "pd":
-            roles[name] = "MSD"
-        elif model == "sg13_lv_nmos" and nets[1] == "vc":
-            roles[name] = "MC4"
-        elif model == "sg13_lv_nmos" and nets[1] == "m" and ({nets[0], nets[2]} & ({"m", "r3"} | diode_inner)):
-            roles[name] = "M3"
-        elif model == "sg13_lv_nmos" and nets[1] == "m":
-            roles[name] = "M4"
-        elif model == "rppd" and "r3" in nets[:2]:
-            roles[name] = "R3"
-        elif model == "rppd" and "r4" in nets[:2]:
-            roles[name] = "R4"
-        elif model == "rppd" and "vss" in nets[:2]:
-            chained.append((name, [net for net in nets[:2] if net != "vss"]))
-        else:
-            raise BenchError(f"device {name} of the input core ({model} on {' '.join(nets)}) has no role")
-
-    # a resistor's second segment takes the role of the segment that it joins
-    for name, inner in chained:
-        partners = {roles[other] for other, model, nets in core_instances(folder)
-                    if other in roles and model == "rppd" and inner and inner[0] in nets[:2]}
-        if len(partners) != 1:
-            raise BenchError(f"resistor {name} of the input core joins no single resistor")
-        roles[name] = partners.pop()
+            continue
+        drain, gate, source = nets[:3]
+        found = [role for role, (kind, control, channel) in ROLES.items()
+                 if model == kind and gate == control and channel in (drain, source)]
+        if len(found) != 1:
+            raise BenchError(f"device {name} of the input core ({model} on {' '.join(nets)}) has no single role")
+        roles[name] = found[0]
     return roles
 
 
@@ -135,7 +125,7 @@ def noise_by_device(names, row, roles):
     return power
 
 
-def read_show(path):
+def read_show(path, parameters=("gm", "gmb", "ids")):
     """{device: {parameter: value}} from the output of ngspice's show command."""
     path = Path(path)
     if not path.exists():
@@ -149,7 +139,7 @@ def read_show(path):
             columns = words[1:]
             for column in columns:
                 found.setdefault(column, {})
-        elif columns and words[0] in ("gm", "gmb", "ids"):
+        elif columns and words[0] in parameters:
             if len(words) != len(columns) + 1:
                 raise BenchError(f"{path}: the line {line.strip()!r} does not fit its devices")
             for column, word in zip(columns, words[1:]):
@@ -165,11 +155,11 @@ def read_show(path):
     return found
 
 
-def role_sum(shown, roles, role, model, parameter, core="xdut.xamp.xcore"):
-    """Sum of a parameter over a role's devices, whose names show may cut short."""
+def role_values(shown, roles, role, model, parameter, core="xdut.xamp.xcore"):
+    """A parameter of each of a role's devices, whose names show may cut short."""
     width = max(len(name) for name in shown)
     full = {instance: f"n.{core}.{instance}.n{model}" for instance in roles}
-    total, matched = 0.0, 0
+    found = []
     for name, values in shown.items():
         owners = [instance for instance, long in full.items()
                   if long.startswith(name) and (len(name) == len(long) or len(name) == width)]
@@ -179,9 +169,13 @@ def role_sum(shown, roles, role, model, parameter, core="xdut.xamp.xcore"):
         if mine:
             if parameter not in values:
                 raise BenchError(f"show gives no {parameter} for {name}")
-            total += values[parameter]
-            matched += 1
+            found.append(values[parameter])
     expected = sum(1 for value in roles.values() if value == role)
-    if matched != expected:
-        raise BenchError(f"show lists {matched} of the {expected} devices of {role}")
-    return total
+    if len(found) != expected:
+        raise BenchError(f"show lists {len(found)} of the {expected} devices of {role}")
+    return found
+
+
+def role_sum(shown, roles, role, model, parameter, core="xdut.xamp.xcore"):
+    """Sum of a parameter over a role's devices."""
+    return sum(role_values(shown, roles, role, model, parameter, core))

@@ -44,3 +44,15 @@ def overshoot(time, value, final, start, stop):
     if abs(step) <= BAND_V:
         raise BenchError(f"the output starts {1000 * abs(step):.2f} mV from its final value at {start:g} s, so the step has no direction")
     return max(0.0, float(numpy.max(numpy.sign(step) * (values - final))))
+
+
+def fall_back(time, value, final, start, stop):
+    """Volts by which the output falls below the band after it first enters it, between start and stop."""
+    inside = (time >= start) & (time <= stop)
+    if numpy.count_nonzero(inside) < 2:
+        raise BenchError(f"the run has fewer than two points between {start:g} s and {stop:g} s")
+    error = value[inside] - final
+    entered = numpy.nonzero(numpy.abs(error) <= BAND_V)[0]
+    if not len(entered):
+        raise CircuitFailure(f"the output never comes within {1000 * BAND_V:g} mV of its final value")
+    return max(0.0, float(numpy.max(-error[entered[0]:])) - BAND_V)

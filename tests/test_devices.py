@@ -14,31 +14,25 @@ CASES = Path(__file__).parent / "cases" / "devices"
 def test_roles_of_extracted_core():
     roles = devices.core_roles(CASES / "extracted")
     assert roles == {
-        "x0": "M2", "x1": "M1", "x2": "M1", "x3": "dummy", "x4": "M4", "x5": "M3", "x6": "MT",
-        "x7": "R3", "x8": "R3", "x9": "R4", "x10": "R4", "x11": "dummy",
+        "x0": "M2", "x1": "M1", "x2": "M1", "x3": "dummy", "x4": "MN1", "x5": "MN2", "x6": "MT", "x7": "MC1",
+        "x8": "MC2", "x9": "MP3", "x10": "MP4", "x11": "MSD", "x12": "MF1", "x13": "MF2", "x14": "dummy",
     }
 
 
 def test_roles_of_schematic_core():
     roles = devices.core_roles(CASES / "schematic")
     assert roles == {
-        "xmt": "MT", "xm1": "M1", "xm2": "M2", "xm3": "M3", "xm4": "M4", "xr3": "R3", "xr4": "R4",
-        "xmd1": "dummy", "xmd2": "dummy",
+        "xmt": "MT", "xm1": "M1", "xm2": "M2", "xmn1": "MN1", "xmn2": "MN2", "xmc1": "MC1", "xmc2": "MC2",
+        "xmp3": "MP3", "xmp4": "MP4", "xmsd": "MSD", "xmf1": "MF1", "xmf2": "MF2", "xmd1": "dummy", "xmd2": "dummy",
     }
 
 
-def test_roles_of_cascoded_core():
-    roles = devices.core_roles(CASES / "cascode")
-    assert roles == {
-        "xmt": "MT", "xm1": "M1", "xm2": "M2", "xm3": "M3", "xm4": "M4", "xmc4": "MC4", "xmsd": "MSD", "xmd3": "dummy",
-    }
-
-
-def test_roles_of_self_cascode_core():
-    roles = devices.core_roles(CASES / "self_cascode")
-    assert roles == {
-        "xmt": "MT", "xm1": "M1", "xm2": "M2", "xm3u": "M3", "xm3l": "M3", "xm4u": "M4", "xm4l": "M4",
-    }
+def test_device_of_two_roles_fails(tmp_path):
+    # a cascode whose channel joins both fold nodes fits MC1 and MC2
+    (tmp_path / "cells.spice").write_text(".subckt input_core vdd vss inp inn vg vbp vbn vc o1 pd\n"
+                                          "X0 f1 vc f2 vss sg13_hv_nmos w=1u l=1u\n.ends\n")
+    with pytest.raises(BenchError):
+        devices.core_roles(tmp_path)
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -47,7 +41,7 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_device_without_role_fails(tmp_path):
-    (tmp_path / "cells.spice").write_text(".subckt input_core vdd vss inp inn vg vbp o1\nX0 a b c d sg13_lv_nmos w=1u l=1u\n.ends\n")
+    (tmp_path / "cells.spice").write_text(".subckt input_core vdd vss inp inn vg vbp vbn vc o1 pd\nX0 a b c d sg13_lv_nmos w=1u l=1u\n.ends\n")
     with pytest.raises(BenchError):
         devices.core_roles(tmp_path)
 

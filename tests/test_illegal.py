@@ -17,10 +17,10 @@ def write_states(folder, low_peak, high_peak):
         vin = numpy.full_like(time, 0.6)
         out = numpy.full_like(time, 0.6)
         s = 0.5 + peak * numpy.exp(-((time - 1e-6) / 2e-7) ** 2)
-        o1 = numpy.full_like(time, 0.1)
-        m = numpy.full_like(time, 0.1)
+        f1 = numpy.full_like(time, 0.1)
+        f2 = numpy.full_like(time, 0.1)
         # wrdata repeats the time before every vector
-        columns = [time, s, time, o1, time, m, time, vin, time, out]
+        columns = [time, s, time, f1, time, f2, time, vin, time, out]
         numpy.savetxt(folder / name, numpy.column_stack(columns))
     return folder
 
@@ -40,13 +40,16 @@ def test_forward_bias_of_each_state(tmp_path, capsys, low_peak, high_peak):
     assert found["idd_both_high_na"] == pytest.approx(250)
 
 
-def test_forward_bias_counts_the_drain_of_the_second_device(tmp_path, capsys):
+# each drain counts against its own device's well: f1 against in, f2 against out
+@pytest.mark.parametrize("column, well_column, forward", [(3, 7, 120), (5, 9, 70)])
+def test_forward_bias_counts_each_drain_against_its_well(tmp_path, capsys, column, well_column, forward):
     folder = write_states(tmp_path / "run", 0.0, 0.0)
     table = numpy.loadtxt(folder / "both_high.txt")
-    table[:, 5] = 0.72
+    table[:, 9] = 0.65
+    table[:, column] = table[:, well_column] + forward / 1000
     numpy.savetxt(folder / "both_high.txt", table)
     illegal_bench(folder)
-    assert figures(capsys.readouterr().out)["forward_both_high_mv"] == pytest.approx(120, abs=0.5)
+    assert figures(capsys.readouterr().out)["forward_both_high_mv"] == pytest.approx(forward, abs=0.5)
 
 
 def test_missing_state_fails(tmp_path, capsys):

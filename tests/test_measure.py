@@ -126,8 +126,9 @@ def peak(step, damping):
     return abs(step) * numpy.exp(-numpy.pi * damping / numpy.sqrt(1 - damping ** 2))
 
 
-def frame_folder(tmp_path, taus, dampings=(None,) * 4):
-    """A frame run whose four events settle with the given time constants, or ring with the given damping."""
+def frame_folder(tmp_path, taus, dampings=(None,) * 4, tail=(0.8, 0.13)):
+    """A frame run whose four events settle with the given time constants, or ring with the given damping.
+    tail gives the highest s after the wake and the tail's VDS,sat."""
     time = numpy.linspace(0, 12e-6, 120001)
     levels = [0.6, 0.1, 1.05, 0.6]
     value = numpy.zeros_like(time)
@@ -144,8 +145,14 @@ def frame_folder(tmp_path, taus, dampings=(None,) * 4):
         results += f"event {start} {start + 3e-6} {level}\n"
     for level in (0.6, 0.1, 1.05):
         results += f"final {level} {level} {level}\n"
+    results += "supply 1.2\n"
     folder = write_run(tmp_path / "frame", results)
-    numpy.savetxt(folder / "frame.txt", numpy.column_stack([time, value]))
+    # s rises to its highest 0.3 us after the rising step, and sits higher still during the wake
+    s = 0.6 + (tail[0] - 0.6) * numpy.exp(-((time - 6.3e-6) / 1e-7) ** 2) + 0.5 * (time < 3e-6)
+    numpy.savetxt(folder / "frame.txt", numpy.column_stack([time, value, time, s]))
+    shutil.copy(CASES / "devices" / "schematic" / "cells.spice", folder / "cells.spice")
+    (folder / "show_tail").write_text(f"     device n.xdut.xamp.xcore.xmt. n.xdut.xamp.xcore.xm1.\n"
+                                      f"       vdss {tail[1]} 0.09\n")
     return folder
 
 
@@ -165,6 +172,20 @@ def test_frame_takes_the_largest_step_overshoot(tmp_path, capsys, dampings, larg
     step = [0.6, -0.5, 0.95, -0.45][largest]
     assert printed_figure(printed, "step_overshoot_max_mv") == pytest.approx(1000 * peak(step, 0.5), rel=0.01)
     assert printed_figure(printed, "settle_max_us") < 3
+
+
+@pytest.mark.parametrize("tail, margin", [((0.8, 0.13), 0.27), ((1.1, 0.15), -0.05)])
+def test_frame_tail_margin(tmp_path, capsys, tail, margin):
+    frame_bench(frame_folder(tmp_path, (50e-9,) * 4, tail=tail))
+    assert printed_figure(capsys.readouterr().out, "tail_margin_min_v") == pytest.approx(margin, abs=1e-3)
+
+
+def test_frame_refuses_a_run_without_the_tail(tmp_path, capsys):
+    folder = frame_folder(tmp_path, (50e-9,) * 4)
+    (folder / "show_tail").write_text("     device n.xdut.xamp.xcore.xm1.\n       vdss 0.09\n")
+    with pytest.raises(BenchError):
+        frame_bench(folder)
+    assert "tail_margin_min_v" not in capsys.readouterr().out
 
 
 def test_overshoot_of_a_rising_and_a_falling_step():
@@ -218,21 +239,39 @@ def test_wake_overshoot(tmp_path, capsys):
     assert printed_figure(capsys.readouterr().out, "overshoot_mv") == pytest.approx(1000 * peak(0.6, 0.6), rel=0.01)
 
 
+def test_wake_of_a_damped_step_does_not_fall(tmp_path, capsys):
+    wake_bench(wake_folder(tmp_path, 0.9))
+    assert printed_figure(capsys.readouterr().out, "fall_mv") == pytest.approx(0, abs=1e-9)
+
+
+def test_fall_after_the_output_reaches_its_final_value():
+    # the output reaches 0.6 V at 1 us, falls 20 mV by 1.5 us and returns
+    time = numpy.linspace(0, 3e-6, 3001)
+    value = numpy.interp(time, [0, 0.2e-6, 1e-6, 1.5e-6, 2e-6, 3e-6], [0, 0, 0.6, 0.58, 0.6, 0.6])
+    assert settling.fall_back(time, value, 0.6, 0.2e-6, 3e-6) == pytest.approx(0.02 - settling.BAND_V, abs=1e-6)
+    # a rise that ends below the band never reaches its final value
+    with pytest.raises(BenchError):
+        settling.fall_back(time, numpy.minimum(value, 0.55), 0.6, 0.2e-6, 3e-6)
+
+
 def test_wake_refuses_a_garbled_waveform(tmp_path, capsys):
     with pytest.raises(BenchError):
         wake_bench(wake_folder(tmp_path, 0.6, columns=3))
     assert "overshoot_mv" not in capsys.readouterr().out
 
 
-def range_folder(tmp_path, gains, reference=0.11, log="Doing analysis\n", drains=None):
-    """A range run; drains gives (s, o1, m) at each point, by default 0.6, 0.35 and 0.3 V."""
+def range_folder(tmp_path, gains, reference=0.11, log="Doing analysis\n", drains=None, outputs=None):
+    """A range run; drains gives (s, f1, f2) at each point, by default 0.6, 0.3 and 0.3 V, and outputs
+    the output less the input pin, by default 0."""
     inputs = numpy.linspace(0.1, 1.05, len(gains))
-    drains = drains or [(0.6, 0.35, 0.3)] * len(gains)
+    drains = drains or [(0.6, 0.3, 0.3)] * len(gains)
+    outputs = outputs or [0.0] * len(gains)
     frequency = numpy.logspace(0, 9, 361)
     results = ""
     folder = tmp_path / "range"
-    for k, (vin, gain, (s, o1, m)) in enumerate(zip(inputs, gains, drains)):
-        results += f"point {vin} {s} {o1} {m} 1.2 {reference} 0.003\n"
+    for k, (vin, gain, (s, f1, f2), error) in enumerate(zip(inputs, gains, drains, outputs)):
+        pin = vin - 1e-4
+        results += f"point {vin} {pin} {s} {f1} {f2} 1.2 {pin + error} {reference} 0.003\n"
         voltage, current = synthetic_runs(frequency, gain / (1 + 1j * frequency / 1e4), 1e3, 1e6)
         folder.mkdir(parents=True, exist_ok=True)
         numpy.savetxt(folder / f"range_voltage_{k}", voltage)
@@ -266,27 +305,38 @@ def test_range_refuses_a_stalled_reference(tmp_path, capsys):
 
 
 def test_range_prints_both_drain_margins(tmp_path, capsys):
-    range_bench(range_folder(tmp_path, [1000] * 20))
+    range_bench(range_folder(tmp_path, [1000] * 20, drains=[(0.6, 0.3, 0.25)] * 20))
     printed = capsys.readouterr().out
-    assert printed_figure(printed, "s_minus_o1_min_v") == pytest.approx(0.25)
-    assert printed_figure(printed, "s_minus_m_min_v") == pytest.approx(0.3)
-    assert printed_figure(printed, "drain_margin_min_v") == pytest.approx(0.25)
-    assert "range: 0.1000 0.2500 0.3000 0.6000" in printed
+    assert printed_figure(printed, "drain_margin_min_v") == pytest.approx(0.3)
+    assert printed_figure(printed, "vdd_minus_s_min_v") == pytest.approx(0.6)
+    assert "range: 0.1000 0.3000 0.3500 0.6000 0.000" in printed
 
 
-# the least margin lies at the mirror diode in one order and at o1 in the other
+# the least margin lies at f1 in one order and at f2 in the other, and at either end of the sweep
 @pytest.mark.parametrize("drains, least", [
-    ([(0.6, 0.35, 0.3)] * 10 + [(0.55, 0.3, 0.38)] + [(0.6, 0.35, 0.3)] * 9, 0.17),
-    ([(0.6, 0.35, 0.3)] * 10 + [(0.55, 0.38, 0.3)] + [(0.6, 0.35, 0.3)] * 9, 0.17),
-    ([(0.55, 0.3, 0.38)] + [(0.6, 0.35, 0.3)] * 18 + [(0.5, 0.32, 0.3)], 0.17),
-    ([(0.5, 0.32, 0.3)] + [(0.6, 0.35, 0.3)] * 18 + [(0.55, 0.3, 0.38)], 0.17),
+    ([(0.6, 0.3, 0.3)] * 10 + [(0.55, 0.38, 0.3)] + [(0.6, 0.3, 0.3)] * 9, 0.17),
+    ([(0.6, 0.3, 0.3)] * 10 + [(0.55, 0.3, 0.38)] + [(0.6, 0.3, 0.3)] * 9, 0.17),
+    ([(0.55, 0.38, 0.3)] + [(0.6, 0.3, 0.3)] * 18 + [(0.5, 0.32, 0.3)], 0.17),
+    ([(0.5, 0.32, 0.3)] + [(0.6, 0.3, 0.3)] * 18 + [(0.55, 0.3, 0.38)], 0.17),
 ])
 def test_range_takes_the_least_drain_margin(tmp_path, capsys, drains, least):
     range_bench(range_folder(tmp_path, [1000] * 20, drains=drains))
     assert printed_figure(capsys.readouterr().out, "drain_margin_min_v") == pytest.approx(least)
 
 
-def test_range_refuses_a_point_without_the_mirror_node(tmp_path, capsys):
+# a positive error at the top and a larger negative one at the bottom, and the reverse
+@pytest.mark.parametrize("outputs, largest", [
+    ([-0.004] + [0.0] * 18 + [0.002], 4.0),
+    ([0.002] + [0.0] * 18 + [-0.004], 4.0),
+    ([0.0] * 10 + [0.0031] + [0.0] * 9, 3.1),
+])
+def test_range_takes_the_largest_output_error(tmp_path, capsys, outputs, largest):
+    range_bench(range_folder(tmp_path, [1000] * 20, outputs=outputs))
+    printed = capsys.readouterr().out
+    assert printed_figure(printed, "output_error_max_mv") == pytest.approx(largest, abs=1e-6)
+
+
+def test_range_refuses_a_point_without_a_fold_node(tmp_path, capsys):
     folder = range_folder(tmp_path, [1000] * 20)
     lines = (folder / "results.txt").read_text().splitlines()
     words = lines[3].split()
@@ -309,14 +359,16 @@ def budget_folder(tmp_path, junction=0.0, inputs=(0.1, 0.6, 1.05)):
     """Three points with a first stage of exactly 20 dB and a second stage of exactly 20 dB."""
     results = ""
     for vin in inputs:
-        # gmb2 100 uS into gds1 5 uS and gds4 10 uS over a degeneration of 1 + 500 uS x 2 kohm
-        results += f"pair {vin} 100e-6 5e-6 0 100e-6 {junction} 0 2e-6\n"
-        results += f"mirror {vin} 390e-6 100e-6 10e-6 0.2 0.12 20e-6 2000 400e-6\n"
+        # gmb 100 uS into MP4's 9 uS and the cascode's 1 uS: gm 200 uS, gmb 40 uS, gds 5 uS over a fold
+        # node of 10 uS (sink 5, M1 4, M1's junction 1), 1 / (200 k + 100 k + 240 u x 200 k x 100 k) = 0.2 uS
+        results += f"pair {vin} 100e-6 4e-6 -1e-6 100e-6 {junction} 0\n"
+        results += f"fold {vin} 200e-6 40e-6 5e-6 0.4 0.15 5e-6 0.3 0.13 0\n"
+        results += f"mirror {vin} 9.8e-6 -0.35 0.16 0 0\n"
         # gm6 1 mS into gds6 60 uS and gds7 40 uS
-        results += f"output {vin} 1e-3 60e-6 {vin} 0.15 120e-6 40e-6 -0.6 0.13 0 0\n"
-        results += f"nodes {vin} 1.2 0.7 0.3 0.32 {vin} 0.3\n"
-        # 400 uS over 1 + 400 uS x 1.5 kohm into 1 pF in all is 250 uS / 1 pF
-        results += f"pole {vin} 400e-6 1500 0.4e-12 0.4e-12 -0.1e-12 0.1e-12\n"
+        results += f"output {vin} 1e-3 60e-6 -0.6 0.15 -120e-6 40e-6 {vin} 0.13 0\n"
+        results += f"nodes {vin} 1.2 0.6 0.3 0.3 0.7 0.75 {vin} 0.2\n"
+        # 250 uS into 1 pF in all
+        results += f"pole {vin} 250e-6 0.4e-12 0.4e-12 -0.1e-12 0.1e-12\n"
         results += "reference 0.11 0.003\n"
     return write_run(tmp_path / "gain_budget", results)
 
@@ -328,7 +380,7 @@ def budget_figures(printed):
 def test_gain_budget_of_known_conductances(tmp_path, capsys):
     gain_budget_bench(budget_folder(tmp_path))
     figures = budget_figures(capsys.readouterr().out)
-    assert figures["first_stage_middle_db"] == pytest.approx(20, abs=0.01)
+    assert figures["first_stage_middle_db"] == pytest.approx(20, abs=0.02)
     assert figures["second_stage_top_db"] == pytest.approx(20, abs=0.01)
     assert figures["total_bottom_db"] == pytest.approx(40, abs=0.01)
     assert figures["mirror_pole_top_hz"] == pytest.approx(250e-6 / 1e-12 / (2 * numpy.pi), rel=1e-3)

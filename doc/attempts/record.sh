@@ -5,7 +5,7 @@ commit=$1 patch=$2 record=$3 change=$4
 root=$(git rev-parse --show-toplevel)
 copy=$(mktemp -d)
 trap 'rm -rf "$copy"' EXIT
-corners=tt_1p20V_27C,ss_1p08V_m20C,ss_1p08V_85C,ff_1p32V_85C
+corners=tt_1p20V_27C,ss_1p08V_m20C,ss_1p08V_85C,ff_1p32V_85C,ff_1p08V_85C
 typical=tt_1p20V_27C
 
 git -C "$root" archive "$commit" | tar -x -C "$copy"

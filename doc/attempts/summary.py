@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-CORNERS = ["tt_1p20V_27C", "ss_1p08V_m20C", "ss_1p08V_85C", "ff_1p32V_85C"]
+CORNERS = ["tt_1p20V_27C", "ss_1p08V_m20C", "ss_1p08V_85C", "ff_1p32V_85C", "ff_1p08V_85C"]
 FIRST_STAGE_MIN_DB = 40
 POLE_OVER_UGB = 4
 

@@ -1,12 +1,17 @@
-* The same core as its schematic gives it
-.subckt input_core vdd vss inp inn vg vbp o1
-XMT s vbp vdd vdd sg13_lv_pmos w=128u l=1u ng=8 m=1
-XM1 o1 vg s inp sg13_lv_pmos w=250u l=1u ng=8 m=1
-XM2 m vg s inn sg13_lv_pmos w=250u l=1u ng=8 m=1
-XM3 m m r3 vss sg13_lv_nmos w=80u l=2u ng=4 m=1
-XM4 o1 m r4 vss sg13_lv_nmos w=80u l=2u ng=4 m=1
-XR3 r3 vss vss rppd w=1u l=19u m=1 b=0
-XR4 r4 vss vss rppd w=1u l=19u m=1 b=0
+* The folded core as its schematic gives it, with two of its dummies
+.subckt input_core vdd vss inp inn vg vbp vbn vc o1 pd
+XMT s vbp vdd vdd sg13_lv_pmos w=160u l=1u ng=10 m=1
+XM1 f1 vg s inp sg13_lv_pmos w=250u l=1u ng=8 m=1
+XM2 f2 vg s inn sg13_lv_pmos w=250u l=1u ng=8 m=1
+XMN1 f1 vbn vss vss sg13_lv_nmos w=57.6u l=6u ng=6 m=1
+XMN2 f2 vbn vss vss sg13_lv_nmos w=57.6u l=6u ng=6 m=1
+XMC1 o1 vc f1 vss sg13_hv_nmos w=25u l=1u ng=2 m=1
+XMC2 m vc f2 vss sg13_hv_nmos w=25u l=1u ng=2 m=1
+XMP3 m m vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 m=1
+XMP4 o1 m vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 m=1
+XMSD s pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMF1 f1 pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMF2 f2 pd vss vss sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMD1 vdd vdd vdd vdd sg13_lv_pmos w=31.25u l=1u ng=1 m=1
-XMD2 vdd vdd vdd vdd sg13_lv_pmos w=31.25u l=1u ng=1 m=1
+XMD2 vss vss vss vss sg13_hv_nmos w=12.5u l=1u ng=1 m=1
 .ends
