@@ -4,62 +4,63 @@ from sch import Sheet
 
 out = sys.argv[1]
 sh = Sheet()
+top, right = -900, 1700
+
+
+def body(pins):
+    # Tie the well along the source leg, clear of the parameter text beside the body pin.
+    sh.wire(pins["b"], pins["s"])
+
 
 # rails
-sh.wire((100, -700), (1500, -700))
-sh.wire((100, 0), (1500, 0))
-sh.port("iopin", "vdd", 100, -700, 0, 1)
+sh.wire((100, top), (right, top))
+sh.wire((100, 0), (right, 0))
+sh.port("iopin", "vdd", 100, top, 0, 1)
 sh.port("iopin", "vss", 100, 0, 0, 1)
 
-# load and driver
-m7 = sh.mos("p", "M7", 700, -600, "384u", "1u", 24, note="Load, 24 units of the reference's 16/1 um PMOS, 120 uA", note_at=(760, -630))
-sh.wire(m7["s"], (720, -700))
-sh.wire(m7["g"], (600, -600))
-sh.port("ipin", "vbp", 600, -600)
-sh.label("vdd", *m7["b"], 0, 1)
-m6 = sh.mos("n", "M6", 700, -200, "140u", "0.13u", 28, note="Driver 140/0.13 um in 5 um fingers, 0.8 uA a square: weak inversion at VDS = 0.1 V, and the halo keeps o1 near 0.3 V at the fast hot corner", note_at=(760, -170))
-sh.wire(m7["d"], m6["d"])
-sh.wire(m6["s"], (720, 0))
-sh.label("vss", *m6["b"], 0, 1)
-sh.wire((720, -400), (1000, -400))
-sh.port("opin", "out", 1000, -400)
+# driver and load
+sh.port("ipin", "o1", 150, -640)
+m6 = sh.mos("p", "M6", 1000, -640, "100u", "0.3u", 10, note="Driver, 0.3 uA a square at 90 uA: weak\ninversion for gm and gm/gds at 0.15 V", note_at=(1040, -600))
+sh.wire((150, -640), m6["g"])
+sh.wire(m6["s"], (1020, top))
+body(m6)
+m7 = sh.mos("nh", "M7", 1000, -130, "288u", "1u", 18, note="Load, nine copies of MOB, 90 uA.\nhv for gm/gds above 100", note_at=(1040, -90))
+sh.wire(m6["d"], m7["d"])
+sh.wire(m7["s"], (1020, 0))
+body(m7)
+sh.wire(m7["g"], (880, -130))
+sh.port("ipin", "vbo", 880, -130)
 
-# compensation, o1 to out through Rz and Cc
-sh.port("ipin", "o1", 200, -200)
-sh.wire((200, -200), m6["g"])
-rz = sh.res("RZ", 400, -480, "33u", note="About 8.9 kohm, its zero near the unity-gain\nfrequency keeps that above 8 MHz", note_at=(140, -640))
-cc = sh.cap("CC", 560, -480, "36u", "36u", note="About 1.9 pF, so the first stage slews\nno faster than M7 lifts out after a\nrising step, and o1 keeps the driver on", note_at=(440, -380))
-sh.wire((400, -200), rz["m"])
-sh.wire(rz["p"], (400, -540), (560, -540), cc["p"])
-sh.wire(cc["m"], (560, -400), (720, -400))
+# compensation, o1 through RZ and CC to out
+rz = sh.res("RZ", 600, -480, "21u", note="About 5.5 kohm, its zero in the\nleft half plane near the unity gain", note_at=(180, -540))
+cc = sh.cap("CC", 800, -480, "32u", "32u", note="About 1.5 pF, 8.2 MHz or more and\nunder 10 mV overshoot at every corner", note_at=(600, -360))
+sh.wire(rz["p"], (600, -540), (800, -540), cc["p"])
+sh.label("n1", 700, -540, 0, 0, "lab_wire")
+sh.wire(rz["m"], (600, -400), (480, -400), (480, -640))
+sh.wire(cc["m"], (800, -400), (1020, -400))
+sh.wire((1020, -400), (1600, -400))
+sh.port("opin", "out", 1600, -400)
 
-# power-down holds
-mh = sh.mos("n", "MH", 900, -200, "2u", "0.13u", 1, note="Holds out at vss on pd", note_at=(940, -170))
-sh.wire((920, -400), mh["d"])
-sh.wire(mh["s"], (920, 0))
-sh.label("vss", *mh["b"], 0, 1)
-sh.label("pd", *mh["g"])
-mo = sh.mos("n", "MO", 260, -100, "1u", "0.13u", 1, flip=True, note="Holds o1 at vss on pd, driver off", note_at=(120, -60))
-sh.wire((240, -200), mo["d"])
-sh.wire(mo["s"], (240, 0))
-sh.label("vss", *mo["b"], 0, 0)
-sh.wire(mo["g"], (320, -100))
-sh.port("ipin", "pd", 320, -100, 2, 0)
+# hold of out at vss
+mh = sh.mos("n", "MH", 1400, -130, "2u", "0.13u", 1, note="Holds out at vss in power-down", note_at=(1440, -90))
+sh.wire(mh["d"], (1420, -400))
+sh.wire(mh["s"], (1420, 0))
+body(mh)
+sh.wire(mh["g"], (1280, -130))
+sh.port("ipin", "pd", 1280, -130)
 
-# offset compensation into o1
-# Four 4/1 um units in series on vbp make a sixteenth of the reference's 16/1 um unit, 0.35 uA at
-# the typical corner. It makes up the current that M4 sinks above M3's at its higher VDS, and that
-# M1 loses to M2 at its lower VDS, so the follower settles with its output near its input.
-units = []
-for k in range(4):
-    note = "Offset compensation, a sixteenth of a unit into o1:\nmakes up M4 over M3 and M1 under M2 at their VDS" if k == 0 else None
-    unit = sh.mos("p", f"MX{k + 1}", 1300, -620 + 110 * k, "4u", "1u", 1, note=note, note_at=(1340, -650))
-    sh.label("vbp", *unit["g"])
-    sh.label("vdd", *unit["b"], 0, 1)
-    units.append(unit)
-sh.wire(units[0]["s"], (1320, -700))
-for upper, lower in zip(units, units[1:]):
-    sh.wire(upper["d"], lower["s"])
-sh.label("o1", *units[-1]["d"], 0, 1)
+# holds of o1 at vdd
+mo = sh.mos("p", "MO", 300, -780, "1u", "0.13u", 1, note="Holds o1 at vdd, driver off,\nwhile en = 0", note_at=(340, -740))
+sh.wire(mo["s"], (320, top))
+body(mo)
+sh.wire(mo["g"], (200, -780))
+sh.port("ipin", "en", 200, -780)
+sh.wire(mo["d"], (320, -640))
+moa = sh.mos("p", "MOA", 640, -780, "1u", "0.13u", 1, note="Holds o1 at vdd while pd = 1,\nwhen the head switch leaves va low", note_at=(680, -740))
+sh.wire(moa["s"], (660, top))
+body(moa)
+sh.wire(moa["g"], (540, -780))
+sh.port("ipin", "va", 540, -780)
+sh.wire(moa["d"], (660, -640))
 
-sh.write(out, ["vdd", "vss", "o1", "out", "vbp", "pd"])
+sh.write(out, ["vdd", "vss", "o1", "out", "vbo", "en", "pd", "va"])
