@@ -76,12 +76,12 @@ def block_runs(folder):
     operating.mkdir(exist_ok=True)
     (operating / "cells.spice").write_text(Path(environment("SIGNOFF_NETLIST")).read_text())
     simulate(deck("benches/blocks/operating.sp", operating, f".param vin={VIN}", [f".include {folder / 'loads.spice'}"]))
-    o1, step, vbp = blocks.operating_levels(operating)
+    o1, step, vbo = blocks.operating_levels(operating)
 
     held = folder / "ports"
     held.mkdir(exist_ok=True)
     (held / "cells.spice").write_text((operating / "cells.spice").read_text())
-    simulate(deck("benches/blocks/ports.sp", held, f".param vin={VIN} o1={o1:.9g} step={step:.9g} vbp={vbp:.9g}",
+    simulate(deck("benches/blocks/ports.sp", held, f".param vin={VIN} o1={o1:.9g} step={step:.9g} vbo={vbo:.9g}",
                   [f".include {folder / 'loads.spice'}"]))
     check_reference(read_results(held)["reference"])
     return operating, held, step

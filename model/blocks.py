@@ -12,13 +12,17 @@ from measure.runs import BenchError, check_reference, read_results, read_table
 from .equations import COUPLINGS, OFFSET_DEVICES, Parameters
 
 # ports of the held-port run, in the order of its wrdata columns
-PORTS = ("inp", "inn", "o1_core", "o1_stage", "out", "vbp", "vbp_reference")
+PORTS = ("inp", "inn", "o1_core", "o1_stage", "out", "vbo", "vbo_reference")
 
 # model nodes and the ports that join into each
-NODE_PORTS = {"o1": ("o1_core", "o1_stage"), "out": ("out",), "inn": ("inn",), "vbp": ("vbp", "vbp_reference")}
+NODE_PORTS = {"o1": ("o1_core", "o1_stage"), "out": ("out",), "inn": ("inn",), "vbo": ("vbo", "vbo_reference")}
 
 # conductances are read at the lowest frequency of the run
 LOW_FREQUENCY_HZ = 1e3
+
+# Below 20 MHz the first stage's two poles turn its phase by a few degrees only and cannot be told
+# apart, and above 100 MHz further poles of the fold and mirror nodes appear.
+FIRST_STAGE_BAND_HZ = (20e6, 100e6)
 
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -84,31 +88,51 @@ def small_signal(folder, reading_hz):
     series = 1 / value
     cc, rz = -1 / (w * series.imag), series.real
 
-    # first stage: gmb1 at low frequency, then the mirror pole and Cdb2 that fit Gm at reading_hz
+    # first stage: gmb1 at low frequency, then its poles and Cdb2 where the poles show
     transconductance = -nodes["o1", "inn"]
     gmb1 = low(transconductance).real
-    value, w = high(transconductance)
-    excess = value - gmb1 / 2
-    if excess.imag == 0:
-        raise BenchError("the first stage shows no mirror delay")
-    delay = (excess.real - gmb1 / 2) / (w * excess.imag)
-    if delay <= 0:
-        raise BenchError(f"the first stage's transconductance at {reading_hz:g} Hz fits no mirror pole")
-    cdb2 = -(excess.imag + w * delay * excess.real) / w
+    band = (frequency >= FIRST_STAGE_BAND_HZ[0]) & (frequency <= FIRST_STAGE_BAND_HZ[1])
+    fold_pole_hz, mirror_pole_hz, cdb2 = first_stage_fit(gmb1, frequency[band], transconductance[band])
 
     # node admittances without the Miller network
     o1 = nodes["o1", "o1"] - miller
     out = nodes["out", "out"] - miller
     driver = nodes["out", "o1"] + miller
-    # each coupling through vbp and inn as a conductance at low frequency and a capacitance at reading_hz
+    # each coupling through vbo and inn as a conductance at low frequency and a capacitance at reading_hz
     couplings = {}
     for key in COUPLINGS:
         value, w = high(nodes[key])
         couplings[key] = (low(nodes[key]).real, value.imag / w)
 
-    return dict(gmb1=gmb1, mirror_pole_hz=1 / (2 * math.pi * delay), cdb2=cdb2, g1=low(o1).real,
+    return dict(gmb1=gmb1, fold_pole_hz=fold_pole_hz, mirror_pole_hz=mirror_pole_hz, cdb2=cdb2, g1=low(o1).real,
                 c1=high(o1)[0].imag / high(o1)[1], cc=cc, rz=rz, gm6=low(driver).real, g2=low(out).real,
                 c2=high(out)[0].imag / high(out)[1], couplings=couplings)
+
+
+def first_stage_fit(gmb1, frequency, transconductance):
+    """(fold pole Hz, mirror pole Hz, Cdb2 F) that fit Gm(s) best over the given points.
+
+    Gm(s) = (gmb1 + s r) / (1 + s p + s^2 q) with p the sum and q the product of the two time
+    constants and r = gmb1 tm / 2 - Cdb2. Multiplied out, each point gives an equation linear in
+    p, q and r (after Levy), solved by least squares. The slower pole is taken as the fold pole,
+    since f1 and f2 carry the wide pair and sink drains while the mirror diode carries two small
+    gates."""
+    if len(frequency) < 2:
+        raise BenchError("the run has too few points to fit the first stage")
+    rows, right = [], []
+    for f, value in zip(frequency, transconductance):
+        s = 2j * math.pi * f
+        row = numpy.array([value, s * value, -1])
+        target = (gmb1 - value) / s
+        rows += [row.real, row.imag]
+        right += [target.real, target.imag]
+    (p, q, r), *_ = numpy.linalg.lstsq(numpy.array(rows), numpy.array(right), rcond=None)
+    if p <= 0 or q <= 0 or p * p < 4 * q:
+        raise BenchError(f"the first stage's transconductance over {frequency[0]:.3g} to {frequency[-1]:.3g} Hz "
+                         "fits no two real poles")
+    root = math.sqrt(p * p - 4 * q)
+    fold, mirror = (p + root) / 2, (p - root) / 2
+    return 1 / (2 * math.pi * fold), 1 / (2 * math.pi * mirror), gmb1 * mirror / 2 - r
 
 
 def kit_mismatch(path):
@@ -154,7 +178,7 @@ def core_areas(folder):
 
 
 def mismatch(folder):
-    """{device: (gm, ids, area)} of the devices that set the offset."""
+    """{device: (gm, ids, area)} of the devices that set the offset, and the mean gmb of the pair."""
     shown = devices.read_show(Path(folder) / "devices.txt")
     roles = devices.core_roles(folder)
     areas = core_areas(folder)
@@ -164,7 +188,8 @@ def mismatch(folder):
         gm = devices.role_sum(shown, roles, device, model, "gm", core="xcore")
         ids = abs(devices.role_sum(shown, roles, device, model, "ids", core="xcore"))
         found[device] = (gm, ids, areas[device])
-    return found
+    gmb = [devices.role_sum(shown, roles, pair, "sg13_lv_pmos", "gmb", core="xcore") for pair in ("M1", "M2")]
+    return found, sum(gmb) / 2
 
 
 def noise(folder, name):
@@ -178,7 +203,7 @@ def noise(folder, name):
 
 
 def operating_levels(folder):
-    """(o1, step, vbp) from the operating run, after checking that the reference runs."""
+    """(o1, step, vbo) from the operating run, after checking that the reference runs."""
     values = read_results(folder)
     check_reference(values.get("reference", []) or [(0, 0)])
     levels = values.get("levels", [])
@@ -188,6 +213,7 @@ def operating_levels(folder):
 
 
 def parameters(operating_folder, ports_folder, reading_hz, kit_file):
-    return Parameters(**small_signal(ports_folder, reading_hz), mismatch=mismatch(operating_folder),
+    devices_found, gmb_pair = mismatch(operating_folder)
+    return Parameters(**small_signal(ports_folder, reading_hz), gmb_pair=gmb_pair, mismatch=devices_found,
                       kit_mismatch=kit_mismatch(kit_file), noise_o1=noise(operating_folder, "noise_core.raw"),
                       noise_out=noise(operating_folder, "noise_stage.raw"))

@@ -1,16 +1,17 @@
 """The follower's small-signal model: two stages, the Miller network and the load's bias node.
 
-Four nodes carry the signal: o1, out, inn and vbp. The first stage drives o1 from inn through
+Four nodes carry the signal: o1, out, inn and vbo. The first stage drives o1 from inn through
 
-    Gm(s) = gmb1/2 + (gmb1/2 - s Cdb2) / (1 + s/wm)
+    Gm(s) = [gmb1/2 + (gmb1/2 - s Cdb2) / (1 + s/wm)] / (1 + s/wf)
 
-where the half through M1 arrives at once, the half through M2 waits for the mirror pole wm, and
-M2's drain junction (Cdb2, from the well on out to the mirror diode) feeds the mirror with the
-opposite sign, a right-half-plane zero. The Miller network is Yc(s) = s Cc / (1 + s Cc Rz). The
-output stage sinks gm6 v(o1). M7's gate-drain capacitance moves vbp with the output, and vbp
-reaches both the load M7 and the tail, so vbp is a node of its own. The loop is broken between
-out and inn, as the loop bench breaks it, and the voltage and current injections are combined
-after Middlebrook.
+M1's half folds into f1 and reaches o1 through the cascode MC1 after the fold pole wf. M2's half
+folds into f2 and passes the cascode MC2 and the mirror MP3/MP4, so it waits for the mirror pole
+wm as well. M2's drain junction (Cdb2, from its well on out into f2) feeds the mirror with the
+opposite sign, a right-half-plane zero. The Miller network is Yc(s) = s Cc / (1 + s Cc Rz). A
+rise on o1 takes gm6 v(o1) from the current that the driver M6 gives out. M7's gate-drain
+capacitance moves vbo with the output, and the load's current follows, so vbo is a node of its
+own. The loop is broken between out and inn, as the loop bench breaks it, and the voltage and
+current injections are combined after Middlebrook.
 """
 
 import math
@@ -20,14 +21,19 @@ import numpy
 
 from measure import loop
 
-NODES = ("o1", "out", "inn", "vbp")
+NODES = ("o1", "out", "inn", "vbo")
 
 # admittances that the model takes as a conductance and a capacitance, (row, column) as in Y
-COUPLINGS = (("o1", "vbp"), ("out", "vbp"), ("vbp", "out"), ("vbp", "vbp"), ("vbp", "inn"), ("vbp", "o1"),
-             ("inn", "vbp"), ("inn", "o1"), ("inn", "inn"), ("inn", "out"), ("out", "inn"))
+COUPLINGS = (("out", "vbo"), ("vbo", "out"), ("vbo", "vbo"), ("inn", "o1"), ("inn", "inn"), ("inn", "out"),
+             ("out", "inn"))
 
 # devices whose mismatch the offset sums, with the polarity of the kit's figures
-OFFSET_DEVICES = {"M1": "p", "M2": "p", "M3": "n", "M4": "n"}
+OFFSET_DEVICES = {"M1": "p", "M2": "p", "MN1": "n", "MN2": "n", "MP3": "p", "MP4": "p"}
+
+# The pair and the sinks feed the fold nodes, whose currents reach o1 through the cascodes less
+# what the nodes' own conductance takes. They are referred to the well by the pair device's own
+# gmb, and the mirror, whose currents reach o1 in full, by gmb1.
+FOLD_DEVICES = ("M1", "M2", "MN1", "MN2")
 
 NOISE_FREQUENCY_HZ = 100e3
 
@@ -39,8 +45,10 @@ class ModelError(Exception):
 @dataclass
 class Parameters:
     gmb1: float            # S, pair transconductance from the wells into o1
+    gmb_pair: float        # S, bulk transconductance of one pair device, mean of M1 and M2
+    fold_pole_hz: float
     mirror_pole_hz: float
-    cdb2: float            # F, M2's drain junction, out to the mirror diode
+    cdb2: float            # F, M2's drain junction, out into f2
     g1: float              # S, conductance on o1 without the Miller network
     c1: float              # F
     cc: float              # F
@@ -76,7 +84,8 @@ def poles_and_zeros(parameters):
     lead = p.gmb1 / (2 * 2 * math.pi * p.mirror_pole_hz)
     first_stage_zero = p.gmb1 / (2 * math.pi * (p.cdb2 - lead)) if p.cdb2 != lead else math.inf
     return {"dominant_pole_hz": dominant, "second_pole_hz": second, "miller_zero_hz": miller_zero,
-            "mirror_pole_hz": p.mirror_pole_hz, "first_stage_zero_hz": first_stage_zero}
+            "fold_pole_hz": p.fold_pole_hz, "mirror_pole_hz": p.mirror_pole_hz,
+            "first_stage_zero_hz": first_stage_zero}
 
 
 def estimated_ugb_hz(parameters):
@@ -85,8 +94,9 @@ def estimated_ugb_hz(parameters):
 
 def first_stage(parameters, s):
     p = parameters
+    wf = 2 * math.pi * p.fold_pole_hz
     wm = 2 * math.pi * p.mirror_pole_hz
-    return p.gmb1 / 2 + (p.gmb1 / 2 - s * p.cdb2) / (1 + s / wm)
+    return (p.gmb1 / 2 + (p.gmb1 / 2 - s * p.cdb2) / (1 + s / wm)) / (1 + s / wf)
 
 
 def miller(parameters, s):
@@ -115,7 +125,7 @@ def return_ratio(parameters, frequency):
     for f in frequency:
         y = admittances(parameters, 2j * math.pi * f)
 
-        # unknowns o1, out, vbp; inn is out plus the probe's voltage
+        # unknowns o1, out, vbo; inn is out plus the probe's voltage
         rows = (y[0], y[1] + y[2], y[3])
         matrix = numpy.array([[row[0], row[1] + row[2], row[3]] for row in rows])
 
@@ -123,10 +133,10 @@ def return_ratio(parameters, frequency):
             right = numpy.array([-row[2] * probe_voltage for row in rows])
             right[1] += probe_current
             try:
-                o1, out, vbp = numpy.linalg.solve(matrix, right)
+                o1, out, vbo = numpy.linalg.solve(matrix, right)
             except numpy.linalg.LinAlgError:
                 raise ModelError(f"the model's node equations are singular at {f:g} Hz") from None
-            voltages = numpy.array([o1, out, out + probe_voltage, vbp])
+            voltages = numpy.array([o1, out, out + probe_voltage, vbo])
             return voltages, y[1] @ voltages
 
         voltages, _ = solve(1, 0)
@@ -144,7 +154,8 @@ def loop_figures(parameters, frequency):
 
 
 def offset_sigma_v(parameters):
-    """Input offset sigma from the kit's mismatch figures, each device referred by gm/gmb1."""
+    """Input offset sigma from the kit's mismatch figures, each device referred to the well by its
+    gm over the bulk transconductance that carries its current into o1."""
     return math.sqrt(sum(part for part in offset_split(parameters).values()))
 
 
@@ -157,7 +168,8 @@ def offset_split(parameters):
         gm, ids, area = parameters.mismatch[device]
         threshold, current_factor = parameters.kit_mismatch[polarity]
         spread = (threshold * gm) ** 2 + (current_factor * ids) ** 2
-        split[device] = spread / area / parameters.gmb1 ** 2
+        bulk = parameters.gmb_pair if device in FOLD_DEVICES else parameters.gmb1
+        split[device] = spread / area / bulk ** 2
     return split
 
 
@@ -186,7 +198,7 @@ def check(parameters):
         value = getattr(parameters, field.name)
         if isinstance(value, float) and not math.isfinite(value):
             raise ModelError(f"parameter {field.name} is not finite")
-    for name in ("gmb1", "mirror_pole_hz", "g1", "cc", "gm6", "g2", "c2"):
+    for name in ("gmb1", "gmb_pair", "fold_pole_hz", "mirror_pole_hz", "g1", "cc", "gm6", "g2", "c2"):
         if getattr(parameters, name) <= 0:
             raise ModelError(f"parameter {name} is {getattr(parameters, name):g}, not positive")
     for key in parameters.couplings:

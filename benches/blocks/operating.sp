@@ -7,16 +7,16 @@ Vpd pd 0 0
 
 * The wire from the core's o1 to the output stage's o1 is cut, and inn is driven apart from out,
 * so that each signal port has its own source. The blocks share the reference as on the chip.
-xbias vdd 0 en pd vbp vg vc bias_reference
-xcore vdd 0 inp inn vg vbp o1_core vc pd input_core
-xout vdd 0 o1_stage out vbp pd output_stage
+xbias vdd 0 en pd vbp vg vbn vc vbo va bias_reference
+xcore vdd 0 inp inn vg vbp vbn vc o1_core pd input_core
+xout vdd 0 o1_stage out vbo en pd va output_stage
 
 * port sources
 Vinp inp 0 dc {vin} ac 0
 Vinn inn_input 0 dc {vin} ac 0
 Vstep inn inn_input dc 0
-Vo1_core o1_core 0 dc 0.3 ac 0
-Vo1_stage o1_stage 0 dc 0.3 ac 0
+Vo1_core o1_core 0 dc 0.7 ac 0
+Vo1_stage o1_stage 0 dc 0.7 ac 0
 Vout out 0 dc {vin} ac 0
 
 * port currents as voltages, for the noise runs
@@ -24,8 +24,9 @@ Hcore core_current 0 Vo1_core 1
 Hstage stage_current 0 Vout 1
 
 .control
-* o1 at which the output stage sinks exactly its load's current
-dc Vo1_stage 0.05 0.9 0.5m
+* o1 at which the output stage sources exactly its load's current
+* The sweep runs past the highest supply, since the PMOS driver puts o1 near vdd.
+dc Vo1_stage 0.05 1.35 0.5m
 meas dc o1_zero when i(vout)=0 cross=1
 set o1_level = $&o1_zero
 alter @Vo1_stage[dc] = $o1_level
@@ -39,10 +40,10 @@ set step_level = $&step_zero
 alter @Vstep[dc] = $step_level
 
 op
-echo "levels $o1_level $step_level $&v(vbp)" > results.txt
+echo "levels $o1_level $step_level $&v(vbo)" > results.txt
 echo "supply $&i(vdd)" >> results.txt
 echo "reference $&v(xbias.rx) $&v(xbias.vsr)" >> results.txt
-show n : gm ids > devices.txt
+show n : gm gmb ids > devices.txt
 
 * short-circuit noise currents at o1 and at out, each with its devices, at 100 kHz
 set filetype=ascii
