@@ -18,6 +18,7 @@ def figures(path):
     ugb, margin = equations.loop_figures(model, numpy.logspace(3, 9, 601))
     first, second = equations.stage_gains(model)
     print(f"first stage {first:.1f}, second stage {second:.1f}, gain {equations.gain_db(model):.2f} dB")
+    print(f"gmb1 {1e6 * model.gmb1:.1f} uS, gmb of a pair device {1e6 * model.gmb_pair:.1f} uS")
     print(f"Cc {1e12 * model.cc:.3f} pF, Rz {1e-3 * model.rz:.2f} kohm, Cdb2 {1e15 * model.cdb2:.0f} fF")
     for name, value in equations.poles_and_zeros(model).items():
         print(f"{name} {value:.4g}")

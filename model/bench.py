@@ -143,7 +143,8 @@ def report(model, ugb, step, folder):
     _, margin = equations.loop_figures(model, frequency)
     first, second = equations.stage_gains(model)
     print(f"model: gmb1 {1e6 * model.gmb1:.1f} uS, gm6 {1e3 * model.gm6:.3f} mS, Cc {1e12 * model.cc:.3f} pF, "
-          f"Rz {1e-3 * model.rz:.2f} kohm, Cdb2 {1e15 * model.cdb2:.0f} fF, stages {first:.1f} and {second:.1f}")
+          f"Rz {1e-3 * model.rz:.2f} kohm, Cdb2 {1e15 * model.cdb2:.0f} fF, gmb of a pair device {1e6 * model.gmb_pair:.1f} uS, "
+          f"stages {first:.1f} and {second:.1f}")
     for name, value in equations.poles_and_zeros(model).items():
         print(f"model: {name} {value:.4g}")
     print(f"model: gmb1 / (2 pi Cc) {equations.estimated_ugb_hz(model):.4g}")
