@@ -119,8 +119,10 @@ def noise_by_device(names, row, roles):
         elif len(parts) == 1:
             device = parts[0].capitalize()
         else:
-            instance = parts[-2]
+            # the block's name goes first, since the reference has an MN1 and an MN2 of its own
+            instance, block = parts[-2], parts[-3] if len(parts) > 2 else ""
             device = (instance[1:] if instance.startswith("x") else instance).upper()
+            device = f"{block[1:] if block.startswith('x') else block}.{device}" if block else device
         power[device] = power.get(device, 0.0) + row[names.index(name)] ** 2
     return power
 

@@ -197,12 +197,8 @@ def noise(folder, name):
     names, table = devices.read_raw(Path(folder) / name)
     if len(table) != 1 or "onoise_spectrum" not in names:
         raise BenchError(f"{name} holds no single point of output noise")
-    # The reference has an MN1 and an MN2 of its own, whose noise would add to the core's under
-    # the same name, so its devices are named after the block, as bias.MN1.
-    names = [name.replace(".xbias.x", ".xbias.xbias_") for name in names]
     # the output is a current sensed as 1 V per A, so each device's density is a current's
-    power = devices.noise_by_device(names, table[0], devices.core_roles(folder))
-    return {device.replace("BIAS_", "bias."): value for device, value in power.items()}
+    return devices.noise_by_device(names, table[0], devices.core_roles(folder))
 
 
 def operating_levels(folder):

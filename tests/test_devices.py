@@ -81,7 +81,7 @@ def test_noise_by_device():
     names, table = devices.read_raw(CASES / "noise_spectrum.txt")
     assert table.shape == (2, 8)
     power = devices.noise_by_device(names, table[1], devices.core_roles(CASES / "extracted"))
-    assert power == pytest.approx({"M1": 13e-12, "M6": 1e-12, "Rin": 1e-12})
+    assert power == pytest.approx({"M1": 13e-12, "out.M6": 1e-12, "Rin": 1e-12})
 
 
 def test_garbled_raw_fails(tmp_path):

@@ -176,7 +176,7 @@ def test_noise_keeps_the_reference_apart(tmp_path):
     power = blocks.noise(tmp_path, "noise.raw")
     assert power["MN1"] == pytest.approx(2e-12 ** 2)
     assert power["bias.MN1"] == pytest.approx(3e-12 ** 2)
-    assert power["M6"] == pytest.approx(1e-12 ** 2)
+    assert power["out.M6"] == pytest.approx(1e-12 ** 2)
 
 
 def test_parameter_file_round_trip(tmp_path):
