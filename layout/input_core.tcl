@@ -47,22 +47,29 @@ proc place {device name x y args} {
     select clear
 }
 
-# Geometry of the kit's MOS generator: source and drain strips lie at a pitch of l + 0.38 um, the
-# gate contacts sit 0.22 um beyond the channel, and the ring's side lies 0.51 um out from the
-# outer strip.
+# Geometry of the kit's MOS generator, the same for its lv and hv devices: source and drain strips
+# lie at a pitch of l + 0.38 um, the gate contacts sit 0.22 um beyond the channel, and the ring's
+# side lies 0.51 um out from the outer strip and 0.59 um beyond the channel's end.
 proc strip {nf l k} {expr {($k - $nf / 2.0) * ($l + 0.38)}}
 proc gate {nf l k} {expr {($k - $nf / 2.0 + 0.5) * ($l + 0.38)}}
 proc pad {w} {expr {$w / 2.0 + 0.22}}
 proc ring {nf l} {expr {$nf / 2.0 * ($l + 0.38) + 0.51}}
+proc ringtop {w} {expr {$w / 2.0 + 0.59}}
+
+# Metal1 from a dummy finger's top gate contact to the ring's top side, which ties its gate to the
+# ring's net without a via
+proc gate_to_ring {x y w} {
+    rect m1 [expr {$x - 0.2}] [expr {$y + [pad $w] - 0.1}] [expr {$x + 0.2}] [expr {$y + [ringtop $w] - 0.05}]
+}
 
 # Pair row
 # Each pair device is two units of four 31.25/1 um fingers, each unit in its own n-well island
 # whose guard ring ties it to inp (A, M1) or inn (B, M2), in the order ABBA. A vdd dummy closes each
 # end of the row. The drains are the two inner shared strips of each unit, so that the drain
-# junctions on o1 and m are as small as in one diffusion. Four-finger units share a source strip
-# as well, which cuts the source junction on s by a fifth against two-finger units. That junction
-# is forward biased into its well at the bottom of the input range, and when hot its current sets
-# the follower's error there.
+# junctions on the fold nodes f1 and f2 are as small as in one diffusion. Four-finger units share a
+# source strip as well, which cuts the source junction on s by a fifth against two-finger units.
+# That junction is forward biased into its well at the bottom of the input range, and when hot its
+# current sets the follower's error there.
 
 set pitch 9.46
 set order {A B B A}
@@ -70,8 +77,8 @@ set span [expr {1.5 * $pitch + [ring 4 1] + 0.11}]
 set pairpad [pad 31.25]
 set y_vg $pairpad
 set y_s 10.0
-set y_o1 3.0
-set y_m -4.0
+set y_f1 3.0
+set y_f2 -4.0
 set y_inp -18.2
 set y_inn -19.4
 
@@ -81,7 +88,7 @@ for {set i 0} {$i < 4} {incr i} {
     place sg13_lv_pmos pair$i $x 0 w 31.25 l 1 nf 4 guard 1 viagl 100
     for {set k 0} {$k < 4} {incr k} {via v2 [expr {$x + [gate 4 1 $k]}] $y_vg}
     foreach k {0 2 4} {via v2 [expr {$x + [strip 4 1 $k]}] $y_s}
-    if {$unit eq "A"} {set y_drain $y_o1} else {set y_drain $y_m}
+    if {$unit eq "A"} {set y_drain $y_f1} else {set y_drain $y_f2}
     foreach k {1 3} {via v2 [expr {$x + [strip 4 1 $k]}] $y_drain}
 
     # well tie: a metal2 stub from the ring's left side down to its own well bus
@@ -91,156 +98,220 @@ for {set i 0} {$i < 4} {incr i} {
     via v2 $xw $yw
 }
 
+# power-down switches in a column right of the pair row, where the s and fold buses end
+set x_switch 26.2
+set switch_end [expr {$x_switch + [strip 1 0.13 1] + 0.3}]
 bus $y_vg -$span $span 0.4
-foreach y [list $y_s $y_o1 $y_m $y_inp $y_inn] {bus $y -$span $span}
+bus $y_s -$span $switch_end
+foreach y [list $y_f1 $y_f2] {bus $y -$span $switch_end}
+foreach y [list $y_inp $y_inn] {bus $y -$span $span}
 
 # Tail row
-# MT is eight 16/1 um fingers in one diffusion, with a vdd dummy finger at each end.
+# MT is ten 16/1 um fingers in one diffusion, with a vdd dummy finger at each end.
 
 set y_tail 29.0
 set tailpad [expr {$y_tail + [pad 16]}]
 set y_vdd [expr {$y_tail + 3.0}]
 set y_tail_s [expr {$y_tail - 3.0}]
-place sg13_lv_pmos tail 0 $y_tail w 16 l 1 nf 10 guard 1 viagl 100
-for {set k 1} {$k <= 8} {incr k} {via v2 [gate 10 1 $k] $tailpad}
-bus $tailpad [expr {[gate 10 1 1] - 0.4}] [expr {[gate 10 1 8] + 0.4}] 0.4
-foreach k {0 1 3 5 7 9 10} {via v2 [strip 10 1 $k] $y_vdd}
-foreach k {2 4 6 8} {via v2 [strip 10 1 $k] $y_tail_s}
+place sg13_lv_pmos tail 0 $y_tail w 16 l 1 nf 12 guard 1 viagl 100
+for {set k 1} {$k <= 10} {incr k} {via v2 [gate 12 1 $k] $tailpad}
+bus $tailpad [expr {[gate 12 1 1] - 0.4}] [expr {[gate 12 1 10] + 0.4}] 0.4
+foreach k {0 1 3 5 7 9 11 12} {via v2 [strip 12 1 $k] $y_vdd}
+foreach k {2 4 6 8 10} {via v2 [strip 12 1 $k] $y_tail_s}
 bus $y_tail_s [expr {-$pitch - 0.4}] [expr {$pitch + 0.4}]
-via v2 [expr {-[ring 10 1]}] $y_vdd
+via v2 [expr {-[ring 12 1]}] $y_vdd
 
-# dummy fingers: gate pads to vdd through metal4
-foreach k {0 9} {
-    set x [gate 10 1 $k]
-    via v2 $x $tailpad
-    bus $tailpad [expr {$x - 0.39}] [expr {$x + 0.39}] 0.4
-    strap $x [list $tailpad $y_vdd]
-}
+# dummy fingers: gates to the well ring
+foreach k {0 11} {gate_to_ring [gate 12 1 $k] $y_tail 16}
 
 # pair row dummies, every terminal and the well on vdd, 2 um from the end units as the units are
-# from each other
+# from each other; their strips join on their own stub above the s bus
+set y_dummy [expr {$y_s + 3.0}]
 set dummy_x [expr {1.5 * $pitch + [ring 4 1] + 0.46 + 2.0 + [ring 1 1] + 0.46}]
 foreach side {-1 1} {
     set x [expr {$side * $dummy_x}]
     place sg13_lv_pmos pairdummy$side $x 0 w 31.25 l 1 nf 1 guard 1 viagl 100
     set xw [expr {$x - [ring 1 1]}]
-    foreach xv [list $xw [expr {$x + [strip 1 1 0]}] [expr {$x + [strip 1 1 1]}]] {via v2 $xv $y_s}
-    bus $y_s [expr {$xw - 0.25}] [expr {$x + 0.9}]
-    via v2 $x $y_vg
-    bus $y_vg [expr {$x - 0.4}] [expr {$x + 0.4}] 0.4
-    strap $x [list $y_s $y_vg $y_vdd]
+    foreach xv [list $xw [expr {$x + [strip 1 1 0]}] [expr {$x + [strip 1 1 1]}]] {via v2 $xv $y_dummy}
+    bus $y_dummy [expr {$xw - 0.25}] [expr {$x + 0.9}]
+    gate_to_ring $x 0 31.25
+    strap $x [list $y_dummy $y_vdd]
 }
 bus $y_vdd [expr {-$dummy_x - 0.6}] [expr {$dummy_x + 0.6}]
 
 # tail to pair sources
 foreach x [list -$pitch 0 $pitch] {strap $x [list $y_s $y_tail_s]}
 
-# Mirror row
-# M3 (A, diode) and M4 (B) are two units each of two 20/2 um fingers, ABBA, with a vss dummy at
-# each end. Each unit's drain is its middle strip, its outer strips are sources on vss. The gate
-# bus, M3's drains and M2's drain bus in the pair row form node m, and M4's drains form d4.
+# Sink rows
+# MN1 (A) and MN2 (B) are three units each of two 9.6/6 um fingers, in two rows of three units,
+# ABA over BAB, so that the two devices share a centre. Each unit's drain is its middle strip and
+# its outer strips are sources on vss, shared with the next unit. A vss dummy finger closes each
+# end of each row.
 
-set y_mirror -33.0
-set mpitch 7.0
-set mspan 14.0
-set mirrorpad [expr {$y_mirror + [pad 20]}]
-set y_mm [expr {$y_mirror + 5.0}]
-set y_d4 [expr {$y_mirror + 1.0}]
-set y_msource [expr {$y_mirror - 3.0}]
-set y_mring [expr {$y_mirror - 6.0}]
-set morder {A B B A}
-for {set i 0} {$i < 4} {incr i} {
-    set x [expr {($i - 1.5) * $mpitch}]
-    place sg13_lv_nmos mirror$i $x $y_mirror w 20 l 2 nf 2 guard 1
-    foreach k {0 1} {via v2 [expr {$x + [gate 2 2 $k]}] $mirrorpad}
-    foreach k {0 2} {via v2 [expr {$x + [strip 2 2 $k]}] $y_msource}
-    if {[lindex $morder $i] eq "A"} {via v2 $x $y_mm} else {via v2 $x $y_d4}
-}
-bus $mirrorpad -$mspan $mspan 0.4
-foreach y [list $y_mm $y_d4] {bus $y -$mspan $mspan}
-
-set mdummy_x [expr {2.5 * $mpitch}]
-bus $y_msource [expr {-$mdummy_x - 1.5}] [expr {$mdummy_x + 1.5}]
-foreach side {-1 1} {
-    set x [expr {$side * $mdummy_x}]
-    place sg13_lv_nmos mirrordummy$side $x $y_mirror w 20 l 2 nf 1 guard 1 viagl 100
-    set xw [expr {$x - [ring 1 2]}]
-    rect m3 [expr {$xw - 0.25}] [expr {$y_mirror - [pad 20] - 0.25}] [expr {$x + 1.5}] [expr {$y_msource + 0.3}]
-    foreach k {0 1} {via v2 [expr {$x + [strip 1 2 $k]}] $y_msource}
-    via v2 $x [expr {$y_mirror - [pad 20]}]
-    via v2 $xw $y_mring
-}
-
-# m between the pair and mirror rows
-strap -13.0 [list $y_m $mirrorpad $y_mm]
-
-# Cascode array
-# MC4 is four units of eight 20/4 um fingers, two by two below the mirror. Each unit's outer strips
-# are sources, so o1 takes only the inner, shared drain strips. Each row has its own vc, o1 and d4
-# buses, and a Metal4 strap joins each net down the rows.
-
-set cpitch 38.2
-set y_cascode {-56.5 -80.0}
-set cspan [expr {$cpitch / 2.0 + [strip 8 4 8] + 0.4}]
-set y_vc {}
-set y_co1 {}
-set y_cd4 {}
-foreach y $y_cascode {
-    set ygate [expr {$y + [pad 20]}]
-    set yo1 [expr {$y + 3.0}]
-    set yd4 [expr {$y - 3.0}]
-    foreach side {-1 1} {
-        set x [expr {$side * $cpitch / 2.0}]
-        place sg13_lv_nmos cascode[llength $y_vc]$side $x $y w 20 l 4 nf 8 guard 1
-        for {set k 0} {$k < 8} {incr k} {via v2 [expr {$x + [gate 8 4 $k]}] $ygate}
-        for {set k 0} {$k <= 8} {incr k} {
-            if {$k % 2} {via v2 [expr {$x + [strip 8 4 $k]}] $yo1} else {via v2 [expr {$x + [strip 8 4 $k]}] $yd4}
-        }
+set y_sinks {-27.0 -39.0}
+set sink_orders {{A B A} {B A B}}
+set sinkpad [pad 9.6]
+set x_sinkring [ring 8 6]
+set y_vbn {}
+set y_sink_f1 {}
+set y_sink_f2 {}
+foreach y $y_sinks sink_order $sink_orders row {0 1} {
+    place sg13_lv_nmos sink$row 0 $y w 9.6 l 6 nf 8 guard 1 viagl 100 viagr 100
+    set ygate [expr {$y + $sinkpad}]
+    set yvss [expr {$y + 3.0}]
+    set yf1 [expr {$y + 1.0}]
+    set yf2 [expr {$y - 1.0}]
+    for {set k 1} {$k <= 6} {incr k} {via v2 [gate 8 6 $k] $ygate}
+    bus $ygate [expr {[gate 8 6 1] - 0.4}] [expr {[gate 8 6 6] + 0.4}] 0.4
+    foreach k {0 1 3 5 7 8} {via v2 [strip 8 6 $k] $yvss}
+    foreach side {-1 1} {via v2 [expr {$side * $x_sinkring}] $yvss}
+    bus $yvss [expr {-$x_sinkring - 0.3}] [expr {$x_sinkring + 0.3}]
+    foreach k {2 4 6} unit $sink_order {
+        if {$unit eq "A"} {set yd $yf1} else {set yd $yf2}
+        via v2 [strip 8 6 $k] $yd
     }
-    bus $ygate -$cspan $cspan 0.4
-    foreach yb [list $yo1 $yd4] {bus $yb -$cspan $cspan}
-    lappend y_vc $ygate
-    lappend y_co1 $yo1
-    lappend y_cd4 $yd4
+    foreach yb [list $yf1 $yf2] {bus $yb [expr {[strip 8 6 2] - 0.4}] [expr {[strip 8 6 6] + 0.4}]}
+    foreach k {0 7} {gate_to_ring [gate 8 6 $k] $y 9.6}
+    lappend y_vbn $ygate
+    lappend y_sink_f1 $yf1
+    lappend y_sink_f2 $yf2
 }
-strap 13.0 [concat $y_o1 $y_co1]
-strap -5.0 [concat $y_d4 $y_cd4]
-strap 0 $y_vc
 
-# Pull-down
-# MSD sits beside the tail, its drain on the tail's s bus through Metal4 and its source tied by
-# Metal1 to its own ring, which Metal1 joins to the core's guard ring.
+# Cascode row
+# MC1 (A) and MC2 (B) are two units each of two 6.25/1 um hv fingers, ABBA, each unit in its own
+# substrate ring. The drain is each unit's middle strip, on o1 or m, so that the mirror node m
+# carries the smaller junction. The units share one thick-oxide area, so they sit 4.5 um apart and
+# the hv dummies 3.85 um beyond the end units, where their thick oxide still overlaps.
 
-set x_sd 12.0
-set y_sd 38.0
-set ring_top 41.0
-place sg13_lv_nmos pulldown $x_sd $y_sd w 1 l 0.13 nf 1 guard 1
-set x_sd_drain [expr {$x_sd + 0.255}]
-rect m1 [expr {$x_sd - 0.845}] [expr {$y_sd - 0.2}] [expr {$x_sd - 0.255}] [expr {$y_sd + 0.2}]
-rect m1 [expr {$x_sd - 0.3}] [expr {$y_sd + 1.05}] [expr {$x_sd + 0.3}] $ring_top
+set y_cascode -50.5
+set cpitch 4.5
+set corder {A B B A}
+set cascodepad [pad 6.25]
+set y_vc [expr {$y_cascode + $cascodepad}]
+set y_cf1 [expr {$y_cascode + 1.8}]
+set y_cf2 [expr {$y_cascode + 0.6}]
+set y_co1 [expr {$y_cascode - 0.6}]
+set y_cm [expr {$y_cascode - 1.8}]
+for {set i 0} {$i < 4} {incr i} {
+    set x [expr {($i - 1.5) * $cpitch}]
+    place sg13_hv_nmos cascode$i $x $y_cascode w 6.25 l 1 nf 2 guard 1
+    foreach k {0 1} {via v2 [expr {$x + [gate 2 1 $k]}] $y_vc}
+    if {[lindex $corder $i] eq "A"} {
+        set ysource $y_cf1
+        set ydrain $y_co1
+    } else {
+        set ysource $y_cf2
+        set ydrain $y_cm
+    }
+    foreach k {0 2} {via v2 [expr {$x + [strip 2 1 $k]}] $ysource}
+    via v2 $x $ydrain
+}
+set cspan [expr {1.5 * $cpitch + [strip 2 1 2] + 0.4}]
+bus $y_vc [expr {-1.5 * $cpitch + [gate 2 1 0] - 0.4}] [expr {1.5 * $cpitch + [gate 2 1 1] + 0.4}] 0.4
+foreach y [list $y_cf1 $y_cf2 $y_co1 $y_cm] {bus $y -$cspan $cspan}
 
-# The generator's Metal2 gate pads on a 1 um finger are under the Metal2 area rule, so widen them
+# hv dummies: strips and gate to their own ring by Metal1
+set x_cdummy [expr {1.5 * $cpitch + 3.85}]
 foreach side {-1 1} {
-    set y [expr {$y_sd + $side * 0.735}]
-    rect m2 [expr {$x_sd - 0.3}] [expr {$y - 0.15}] [expr {$x_sd + 0.3}] [expr {$y + 0.15}]
+    set x [expr {$side * $x_cdummy}]
+    place sg13_hv_nmos cascodedummy$side $x $y_cascode w 6.25 l 1 nf 1 guard 1
+    gate_to_ring $x $y_cascode 6.25
+    rect m1 [expr {$x - [ring 1 1] + 0.05}] [expr {$y_cascode - 0.5}] [expr {$x + [strip 1 1 0]}] [expr {$y_cascode + 0.5}]
+    rect m1 [expr {$x + [strip 1 1 1]}] [expr {$y_cascode - 0.5}] [expr {$x + [ring 1 1] - 0.05}] [expr {$y_cascode + 0.5}]
 }
-# drain to s, gate to the pd label
-via v2 $x_sd_drain $y_sd
-rect m3 [expr {$x_sd_drain - 0.2}] [expr {$y_sd - 0.2}] [expr {$x_sd_drain + 0.2}] [expr {$y_sd + 0.2}]
-bus $y_tail_s $pitch [expr {$x_sd_drain + 0.3}]
-strap $x_sd_drain [list $y_tail_s $y_sd]
-set y_pd [expr {$y_sd + [pad 1]}]
-via v2 $x_sd $y_pd
-rect m3 [expr {$x_sd - 0.2}] [expr {$y_pd - 0.15}] [expr {$x_sd + 3.0}] [expr {$y_pd + 0.15}]
+
+# one Metal1 strip along the rings' tops and bottoms joins the row's rings
+set x_cring [expr {$x_cdummy + [ring 1 1] + 0.08}]
+foreach side {-1 1} {
+    set y [expr {$y_cascode + $side * [ringtop 6.25]}]
+    rect m1 -$x_cring [expr {$y - 0.08}] $x_cring [expr {$y + 0.08}]
+}
+
+# Mirror row
+# MP3 (A, the diode on m) and MP4 (B, on o1) are two units each of two 2/0.5 um fingers in one
+# diffusion, ABBA, with a vdd dummy finger at each end. Each unit's drain is its middle strip. The
+# rows of buses are 0.3 um wide, since three of them share the 2 um fingers.
+
+set y_mirror -58.0
+set mirrorpad [pad 2]
+set y_mgate [expr {$y_mirror + 1.4}]
+set y_mvdd [expr {$y_mirror + 0.6}]
+set y_mm $y_mirror
+set y_mo1 [expr {$y_mirror - 0.6}]
+place sg13_lv_pmos mirror 0 $y_mirror w 2 l 0.5 nf 10 guard 1 viagl 100 viagr 100
+
+# The generator's Metal2 gate pads on 0.5 um fingers are under the Metal2 area rule and can't
+# widen between the strips, so each grows away from the channel
+for {set k 0} {$k < 10} {incr k} {
+    set x [gate 10 0.5 $k]
+    rect m2 [expr {$x - 0.14}] [expr {$y_mirror + $mirrorpad - 0.145}] [expr {$x + 0.14}] [expr {$y_mirror + 1.6}]
+    rect m2 [expr {$x - 0.14}] [expr {$y_mirror - 1.6}] [expr {$x + 0.14}] [expr {$y_mirror - $mirrorpad + 0.145}]
+}
+for {set k 1} {$k <= 8} {incr k} {via v2 [gate 10 0.5 $k] $y_mgate}
+bus $y_mgate [expr {[gate 10 0.5 1] - 0.3}] [expr {[gate 10 0.5 8] + 0.3}] 0.3
+set x_mring [ring 10 0.5]
+foreach k {0 1 3 5 7 9 10} {via v2 [strip 10 0.5 $k] $y_mvdd}
+foreach side {-1 1} {via v2 [expr {$side * $x_mring}] $y_mvdd}
+foreach k {2 8} {via v2 [strip 10 0.5 $k] $y_mm}
+foreach k {4 6} {via v2 [strip 10 0.5 $k] $y_mo1}
+foreach k {0 9} {gate_to_ring [gate 10 0.5 $k] $y_mirror 2}
+set x_vdd_strap -15.0
+bus $y_mvdd [expr {$x_vdd_strap - 0.3}] [expr {$x_mring + 0.3}] 0.3
+bus $y_mm [expr {[strip 10 0.5 2] - 0.3}] [expr {[strip 10 0.5 8] + 0.3}] 0.3
+bus $y_mo1 -1.5 1.5 0.3
+
+# Power-down switches
+# MSD, MF1 and MF2 stand in a column at the end of the s, f1 and f2 buses. Each source is tied by
+# Metal1 to its ring, and each gate's top pad to a pd stub on Metal3.
+
+set y_pd {}
+foreach name {msd mf1 mf2} y [list $y_s $y_f1 $y_f2] {
+    place sg13_lv_nmos $name $x_switch $y w 1 l 0.13 nf 1 guard 1
+    rect m1 [expr {$x_switch - 0.845}] [expr {$y - 0.2}] [expr {$x_switch - 0.255}] [expr {$y + 0.2}]
+    via v2 [expr {$x_switch + [strip 1 0.13 1]}] $y
+
+    # The generator's Metal2 gate pads on a 1 um finger are under the Metal2 area rule, so widen them
+    foreach side {-1 1} {
+        set yp [expr {$y + $side * 0.735}]
+        rect m2 [expr {$x_switch - 0.3}] [expr {$yp - 0.15}] [expr {$x_switch + 0.3}] [expr {$yp + 0.15}]
+    }
+    set yp [expr {$y + [pad 1]}]
+    via v2 $x_switch $yp
+    rect m3 [expr {$x_switch - 0.3}] [expr {$yp - 0.15}] [expr {$x_switch + 0.3}] [expr {$yp + 0.15}]
+    lappend y_pd $yp
+}
+strap $x_switch $y_pd
+
+# Straps between the rows
+strap -4.5 [concat $y_f1 $y_sink_f1 $y_cf1]
+strap 4.5 [concat $y_f2 $y_sink_f2 $y_cf2]
+strap -13.0 $y_vbn
+strap -1.0 [list $y_co1 $y_mo1]
+strap 2.0 [list $y_cm $y_mgate $y_mm]
+strap $x_vdd_strap [list $y_vdd $y_mvdd]
 
 # Substrate guard ring around the core, on vss
-set ring_x 40.0
-set ring_bottom -95.0
+set ring_x 29.0
+set ring_top 39.5
+set ring_bottom -64.0
 box values -$ring_x $ring_bottom $ring_x $ring_top
 sg13g2::subconn_guard_draw
 
-# vss bus along the bottom, tied by metal to the ring and to the mirror's sources and dummies,
-# since a path through the substrate alone is no connection
+# Metal1 from the ring to the sink, cascode and switch rings, since a path through the substrate
+# alone is no connection
+set x_inner [expr {$ring_x - 0.05}]
+foreach y $y_sinks {
+    foreach side {-1 1} {
+        rect m1 [expr {$side > 0 ? $x_sinkring : -$x_inner}] [expr {$y - 0.25}] [expr {$side > 0 ? $x_inner : -$x_sinkring}] [expr {$y + 0.25}]
+    }
+}
+rect m1 -$x_inner [expr {$y_cascode - 0.25}] [expr {-$x_cring + 0.1}] [expr {$y_cascode + 0.25}]
+rect m1 [expr {$x_cring - 0.1}] [expr {$y_cascode - 0.25}] $x_inner [expr {$y_cascode + 0.25}]
+foreach y [list $y_s $y_f1 $y_f2] {
+    rect m1 [expr {$x_switch + [ring 1 0.13]}] [expr {$y - 0.25}] $x_inner [expr {$y + 0.25}]
+}
+
+# vss bus along the bottom, tied by metal to the ring at both ends
 set y_vss [expr {$ring_bottom + 1.4}]
 set x_tie [expr {$ring_x - 0.33}]
 bus $y_vss [expr {-$x_tie - 0.25}] [expr {$x_tie + 0.25}]
@@ -250,7 +321,6 @@ foreach x [list -$x_tie $x_tie] {
     via v1 $x $y_vss
     via v2 $x $y_vss
 }
-foreach side {-1 1} {strap [expr {$side * $mdummy_x}] [list $y_mring $y_vss]}
 
 # Ports, labelled on metal in the top cell
 set ports [list \
@@ -260,9 +330,10 @@ set ports [list \
     inn m3 [list 0 $y_inn] \
     vg m3 [list 0 $y_vg] \
     vbp m3 [list 0 $tailpad] \
-    o1 m3 [list 0 $y_o1] \
-    vc m3 [list 0 [lindex $y_vc 0]] \
-    pd m3 [list [expr {$x_sd + 2.5}] $y_pd] \
+    vbn m3 [list 0 [lindex $y_vbn 0]] \
+    vc m3 [list 0 $y_vc] \
+    o1 m3 [list 0 $y_co1] \
+    pd m3 [list $x_switch [lindex $y_pd 0]] \
 ]
 set index 1
 foreach {name layer point} $ports {
@@ -274,8 +345,8 @@ foreach {name layer point} $ports {
 }
 
 # Inner nets that the benches probe, labelled but no ports
-foreach {name y} [list s $y_s m $y_m d4 $y_d4] {
-    box values 0 $y 0 $y
+foreach {name x y} [list s 4.0 $y_s f1 0 $y_f1 f2 0 $y_f2 m 0 $y_mm] {
+    box values $x $y $x $y
     label $name c m3
 }
 
