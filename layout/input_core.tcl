@@ -70,6 +70,9 @@ proc gate_to_ring {x y w} {
 # source strip as well, which cuts the source junction on s by a fifth against two-finger units.
 # That junction is forward biased into its well at the bottom of the input range, and when hot its
 # current sets the follower's error there.
+# The Metal2 over the strips covers only the top 30 % of each source strip and the bottom 30 % of
+# each drain strip, where their buses cross, since Metal2 beside Metal2 down the whole finger put
+# 7 fF more between each fold node and s. The generator calls the pair's source strips its drains.
 
 set pitch 9.46
 set order {A B B A}
@@ -77,15 +80,15 @@ set span [expr {1.5 * $pitch + [ring 4 1] + 0.11}]
 set pairpad [pad 31.25]
 set y_vg $pairpad
 set y_s 10.0
-set y_f1 3.0
-set y_f2 -4.0
+set y_f1 -7.5
+set y_f2 -11.5
 set y_inp -18.2
 set y_inn -19.4
 
 for {set i 0} {$i < 4} {incr i} {
     set x [expr {($i - 1.5) * $pitch}]
     set unit [lindex $order $i]
-    place sg13_lv_pmos pair$i $x 0 w 31.25 l 1 nf 4 guard 1 viagl 100
+    place sg13_lv_pmos pair$i $x 0 w 31.25 l 1 nf 4 guard 1 viagl 100 viadrn -30 viasrc +30
     for {set k 0} {$k < 4} {incr k} {via v2 [expr {$x + [gate 4 1 $k]}] $y_vg}
     foreach k {0 2 4} {via v2 [expr {$x + [strip 4 1 $k]}] $y_s}
     if {$unit eq "A"} {set y_drain $y_f1} else {set y_drain $y_f2}
@@ -146,7 +149,8 @@ foreach x [list -$pitch 0 $pitch] {strap $x [list $y_s $y_tail_s]}
 # MN1 (A) and MN2 (B) are three units each of two 9.6/6 um fingers, in two rows of three units,
 # ABA over BAB, so that the two devices share a centre. Each unit's drain is its middle strip and
 # its outer strips are sources on vss, shared with the next unit. A vss dummy finger closes each
-# end of each row.
+# end of each row, its outer strip tied to the ring by Metal1. As in the pair row, Metal2 covers
+# the drains' bottom 40 % and the sources' top 40 %, and the generator calls the even strips drains.
 
 set y_sinks {-27.0 -39.0}
 set sink_orders {{A B A} {B A B}}
@@ -156,21 +160,35 @@ set y_vbn {}
 set y_sink_f1 {}
 set y_sink_f2 {}
 foreach y $y_sinks sink_order $sink_orders row {0 1} {
-    place sg13_lv_nmos sink$row 0 $y w 9.6 l 6 nf 8 guard 1 viagl 100 viagr 100
+    place sg13_lv_nmos sink$row 0 $y w 9.6 l 6 nf 8 guard 1 viagl 100 viagr 100 viadrn +40 viasrc -40
     set ygate [expr {$y + $sinkpad}]
-    set yvss [expr {$y + 3.0}]
-    set yf1 [expr {$y + 1.0}]
-    set yf2 [expr {$y - 1.0}]
+    set yvss [expr {$y + 2.8}]
+    set yf1 [expr {$y - 1.8}]
+    set yf2 [expr {$y - 3.6}]
     for {set k 1} {$k <= 6} {incr k} {via v2 [gate 8 6 $k] $ygate}
     bus $ygate [expr {[gate 8 6 1] - 0.4}] [expr {[gate 8 6 6] + 0.4}] 0.4
-    foreach k {0 1 3 5 7 8} {via v2 [strip 8 6 $k] $yvss}
-    foreach side {-1 1} {via v2 [expr {$side * $x_sinkring}] $yvss}
+    foreach k {1 3 5 7} {via v2 [strip 8 6 $k] $yvss}
+    foreach side {-1 1} {
+        via v2 [expr {$side * $x_sinkring}] $yvss
+        set xo [strip 8 6 [expr {$side > 0 ? 8 : 0}]]
+        rect m1 [expr {min($xo, $side * $x_sinkring)}] [expr {$y - 0.5}] [expr {max($xo, $side * $x_sinkring)}] [expr {$y + 0.5}]
+    }
     bus $yvss [expr {-$x_sinkring - 0.3}] [expr {$x_sinkring + 0.3}]
     foreach k {2 4 6} unit $sink_order {
         if {$unit eq "A"} {set yd $yf1} else {set yd $yf2}
         via v2 [strip 8 6 $k] $yd
     }
-    foreach yb [list $yf1 $yf2] {bus $yb [expr {[strip 8 6 2] - 0.4}] [expr {[strip 8 6 6] + 0.4}]}
+
+    # The net of the middle unit needs its bus only as far as its strap, which keeps the f1 and f2
+    # buses beside each other for 5 um instead of 26 um
+    set x_outer [expr {[strip 8 6 6] + 0.4}]
+    if {[lindex $sink_order 1] eq "A"} {
+        bus $yf1 -4.9 0.4
+        bus $yf2 -$x_outer $x_outer
+    } else {
+        bus $yf1 -$x_outer $x_outer
+        bus $yf2 -0.4 4.9
+    }
     foreach k {0 7} {gate_to_ring [gate 8 6 $k] $y 9.6}
     lappend y_vbn $ygate
     lappend y_sink_f1 $yf1
@@ -180,21 +198,23 @@ foreach y $y_sinks sink_order $sink_orders row {0 1} {
 # Cascode row
 # MC1 (A) and MC2 (B) are two units each of two 6.25/1 um hv fingers, ABBA, each unit in its own
 # substrate ring. The drain is each unit's middle strip, on o1 or m, so that the mirror node m
-# carries the smaller junction. The units share one thick-oxide area, so they sit 4.5 um apart and
-# the hv dummies 3.85 um beyond the end units, where their thick oxide still overlaps.
+# carries the smaller junction. Metal2 covers the sources' top 40 % and the drains' bottom 40 %,
+# which keeps Metal2 on the fold nodes away from Metal2 on o1 and m. The units share one
+# thick-oxide area, so they sit 4.5 um apart and the hv dummies 3.85 um beyond the end units, where
+# their thick oxide still overlaps.
 
 set y_cascode -50.5
 set cpitch 4.5
 set corder {A B B A}
 set cascodepad [pad 6.25]
 set y_vc [expr {$y_cascode + $cascodepad}]
-set y_cf1 [expr {$y_cascode + 1.8}]
-set y_cf2 [expr {$y_cascode + 0.6}]
-set y_co1 [expr {$y_cascode - 0.6}]
-set y_cm [expr {$y_cascode - 1.8}]
+set y_cf1 [expr {$y_cascode + 2.2}]
+set y_cf2 [expr {$y_cascode + 0.95}]
+set y_co1 [expr {$y_cascode - 0.95}]
+set y_cm [expr {$y_cascode - 2.2}]
 for {set i 0} {$i < 4} {incr i} {
     set x [expr {($i - 1.5) * $cpitch}]
-    place sg13_hv_nmos cascode$i $x $y_cascode w 6.25 l 1 nf 2 guard 1
+    place sg13_hv_nmos cascode$i $x $y_cascode w 6.25 l 1 nf 2 guard 1 viadrn -40 viasrc +40
     foreach k {0 1} {via v2 [expr {$x + [gate 2 1 $k]}] $y_vc}
     if {[lindex $corder $i] eq "A"} {
         set ysource $y_cf1
@@ -206,9 +226,16 @@ for {set i 0} {$i < 4} {incr i} {
     foreach k {0 2} {via v2 [expr {$x + [strip 2 1 $k]}] $ysource}
     via v2 $x $ydrain
 }
-set cspan [expr {1.5 * $cpitch + [strip 2 1 2] + 0.4}]
 bus $y_vc [expr {-1.5 * $cpitch + [gate 2 1 0] - 0.4}] [expr {1.5 * $cpitch + [gate 2 1 1] + 0.4}] 0.4
-foreach y [list $y_cf1 $y_cf2 $y_co1 $y_cm] {bus $y -$cspan $cspan}
+
+# each bus spans its own units and its strap, so that f1 and f2 run side by side only over the
+# inner units
+set x_a [expr {1.5 * $cpitch + [strip 2 1 2] + 0.4}]
+set x_b [expr {0.5 * $cpitch + [strip 2 1 2] + 0.4}]
+bus $y_cf1 -$x_a $x_a
+bus $y_cf2 -$x_b 4.9
+bus $y_co1 [expr {-1.5 * $cpitch - 0.4}] [expr {1.5 * $cpitch + 0.4}]
+bus $y_cm [expr {-0.5 * $cpitch - 0.4}] [expr {0.5 * $cpitch + 0.4}]
 
 # hv dummies: strips and gate to their own ring by Metal1
 set x_cdummy [expr {1.5 * $cpitch + 3.85}]
