@@ -72,7 +72,7 @@ proc gate_to_ring {x y w} {
 # current sets the follower's error there.
 # The Metal2 over the strips covers only the top 30 % of each source strip and the bottom 30 % of
 # each drain strip, where their buses cross, since Metal2 beside Metal2 down the whole finger put
-# 7 fF more between each fold node and s. The generator calls the pair's source strips its drains.
+# 10 fF more between each fold node and s. The generator calls the pair's source strips its drains.
 
 set pitch 9.46
 set order {A B B A}
