@@ -82,7 +82,7 @@ sh.label("f2", 1040, y_fold, 0, 0, "lab_wire")
 mp4 = sh.mos("p", "MP4", xa, y_mirror, "8u", "0.5u", 4, flip=True,
              note="Mirror output on o1,\nmatched to MP3", note_at=(40, -940))
 mc1 = sh.mos("nh", "MC1", xa, y_cascode, "25u", "1u", 4, flip=True,
-             note="Cascode, hv: no leakage at VGS = 0\nin power-down, gm/gds near 100.\n1 um keeps its gate capacitance\non the fold node small", note_at=(40, -660))
+             note="Cascode, four 6.25/1 um fingers, hv:\nno leakage at VGS = 0 in power-down,\ngm/gds near 100. 1 um keeps its gate\ncapacitance on the fold node small", note_at=(20, -670))
 mn1 = sh.mos("n", "MN1", xa, y_sink, "57.6u", "6u", 6, flip=True,
              note="Sink, six 9.6/6 um fingers, 30 uA,\n3 uA a square. Strong inversion\nand 346 um2 hold its offset\nshare near 1 mV", note_at=(40, -360))
 sh.wire(mp4["s"], (xa - 20, y_vdd))
@@ -102,7 +102,7 @@ bulk_label(mc1, "vss", flip=True)
 
 # mirror diode branch
 mp3 = sh.mos("p", "MP3", xb, y_mirror, "8u", "0.5u", 4,
-             note="Mirror diode, 5 uA, 0.3 uA a square.\nShort, for a mirror pole above 40 MHz", note_at=(1345, -880))
+             note="Mirror diode, four 2/0.5 um fingers,\n5 uA, 0.3 uA a square. Short, for\na mirror pole above 40 MHz", note_at=(1345, -880))
 mc2 = sh.mos("nh", "MC2", xb, y_cascode, "25u", "1u", 4,
              note="Matched to MC1,\ninto the mirror diode", note_at=(1345, -650))
 mn2 = sh.mos("n", "MN2", xb, y_sink, "57.6u", "6u", 6,
