@@ -32,7 +32,7 @@ sh.wire(m7["g"], (880, -130))
 sh.port("ipin", "vbo", 880, -130)
 
 # compensation, o1 through RZ and CC to out
-rz = sh.res("RZ", 600, -480, "21u", note="About 5.5 kohm, its zero in the\nleft half plane near the unity gain", note_at=(180, -540))
+rz = sh.res("RZ", 600, -480, "20.5u", note="About 5.3 kohm, its zero in the\nleft half plane near the unity gain", note_at=(180, -540))
 cc = sh.cap("CC", 800, -480, "32u", "32u", note="About 1.5 pF, 8.2 MHz or more and\nunder 10 mV overshoot at every corner", note_at=(600, -360))
 sh.wire(rz["p"], (600, -540), (800, -540), cc["p"])
 sh.label("n1", 700, -540, 0, 0, "lab_wire")
