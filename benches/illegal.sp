@@ -20,8 +20,13 @@ xdut vdd 0 in out en pd follower
 Cload out 0 5p
 xwire out 0 cparasitic c=200f
 
+* Both states leave nodes without a driver (vg, vc, s, f1, f2, out), and at the slow cold corner the
+* operating point then fails. A 1 Tohm shunt from every node to ground defines them and adds picoamperes.
+.option rshunt=1e12
+
 .control
-tran 1n 2u 0 10n
+save i(vdd) v(xdut.xamp.xcore.s) v(xdut.xamp.xcore.f1) v(xdut.xamp.xcore.f2) v(in) v(out)
+tran 1n 2.02u 0 10n
 meas tran supply_low avg i(vdd) from=1u to=2u
 echo "both_low $&supply_low" > results.txt
 wrdata both_low.txt v(xdut.xamp.xcore.s) v(xdut.xamp.xcore.f1) v(xdut.xamp.xcore.f2) v(in) v(out)
@@ -29,7 +34,7 @@ wrdata both_low.txt v(xdut.xamp.xcore.s) v(xdut.xamp.xcore.f1) v(xdut.xamp.xcore
 alterparam en_level=1
 alterparam pd_level=1
 reset
-tran 1n 2u 0 10n
+tran 1n 2.02u 0 10n
 meas tran supply_high avg i(vdd) from=1u to=2u
 echo "both_high $&supply_high" >> results.txt
 wrdata both_high.txt v(xdut.xamp.xcore.s) v(xdut.xamp.xcore.f1) v(xdut.xamp.xcore.f2) v(in) v(out)

@@ -20,7 +20,9 @@ Cload out 0 5p
 xwire out 0 cparasitic c=200f
 
 .control
-tran 1n 2u 0 10n
+* The run ends 20 ns past the last point measured, since a measure at the very end can fail.
+save i(vdd) v(xdut.xamp.xcore.s) v(xdut.xamp.xcore.f1) v(xdut.xamp.xcore.f2) v(in) v(out)
+tran 1n 2.02u 0 10n
 meas tran supply_average avg i(vdd) from=1u to=2u
 echo "supply $&supply_average" > results.txt
 wrdata sleep.txt v(xdut.xamp.xcore.s) v(xdut.xamp.xcore.f1) v(xdut.xamp.xcore.f2) v(in) v(out)

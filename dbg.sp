@@ -1,0 +1,4 @@
+.control
+
+.endc
+.end
