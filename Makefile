@@ -68,9 +68,11 @@ CORNERS := tt_1p20V_27C,ss_1p08V_m20C,ss_1p08V_85C,ff_1p32V_85C,ff_1p08V_85C
 budget: setup netlists
 	signoff sim $(CONFIG) gain_budget --corner $(CORNERS) --schematic
 
-# paper predictions of the gain candidates from the budget's operating points and the device table
-predict: budget
-	python3 doc/attempts/predict.py
+# Paper predictions of the margin candidates from the device table and the operating points typed
+# into the script. The first gain candidates' predictions.txt was written by predict.py from the
+# first circuit's budget at commit f0c0253, whose bench format the folded stage has since changed.
+predict: setup
+	python3 doc/attempts/predict_margin.py
 
 # the short benches at the corner crossings, outside CI; writes crossings/record.txt
 crossings: setup netlists

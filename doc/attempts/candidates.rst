@@ -7,7 +7,7 @@ own. They are designs on paper for review before anything is built. No candidate
 been simulated. The changed leaf cells, with the reason for every size, are in
 ``candidate_1.spice``, ``candidate_2.spice`` and ``candidate_3.spice``.
 
-The predictions come from ``make predict`` and are written to ``predictions.txt`` beside this
+The predictions came from ``make predict`` at commit f0c0253 and were written to ``predictions.txt`` beside this
 file. They start from the first circuit's operating points (``gain_budget`` bench, schematic
 netlists, four corners) and replace what each candidate changes with figures from ``make
 characterise``. The mirror's conductance on ``o1`` is read from the table's mirror output
