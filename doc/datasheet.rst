@@ -10,11 +10,13 @@ settled output within 2 us.
 
 Its input is a pair of sg13_lv_pmos devices driven on their n-wells. Their gates sit at a fixed bias
 ``vg``, and each input drives its own device's well, so the pair works from ground to near the supply
-without a second, complementary pair. A mirror-loaded first stage with a low-voltage cascode on the
-mirror output feeds a Miller-compensated common-source output stage, whose driver runs in weak
-inversion. A self-biased constant-gm reference with a start-up branch biases both stages and makes
-``vg`` and the cascode bias ``vc``. The inverting input is the output, so the macro has one signal
-input. Enable and power-down are pins, and the macro holds no logic.
+without a second, complementary pair. The pair's drains fold into two NMOS sinks through hv
+cascodes, and a PMOS mirror turns the two branches into the first stage's output ``o1``. That feeds
+a Miller-compensated common-source output stage, a PMOS driver in weak inversion over an hv NMOS
+load. A self-biased constant-gm reference with a start-up branch biases both stages and makes
+``vg``, the cascode bias ``vc``, the sink bias ``vbn`` and the load bias ``vbo``. The inverting
+input is the output, so the macro has one signal input. Enable and power-down are pins, and the
+macro holds no logic.
 
 Block diagram
 -------------
@@ -23,7 +25,7 @@ Block diagram
 
                 en pd
                  |  |
-          +------v--v------+  vbp, vg, vc
+          +------v--v------+  vbp, vg, vbn, vc, vbo
           | bias_reference |----------------------+
           +----------------+                      |
                                                   v
@@ -42,20 +44,21 @@ Block diagram
      - Contents
    * - bias_reference
      - schematic
-     - constant-gm core with its start-up branch, the ``vg`` replica and the ``vc`` bias, and the
-       switches that turn it off on pd
+     - constant-gm core with its start-up branch, the ``vg`` replica, the ``vc``, ``vbn`` and ``vbo``
+       biases, and the switches that turn it off on pd
    * - input_core
      - drawn in Magic
-     - the bulk-driven pair M1 and M2 (each in its own wells), the tail, the mirror and its cascode,
-       and the dummies, as a common-centroid array
+     - the bulk-driven pair M1 and M2 (each in its own wells), the tail, the sinks, their cascodes,
+       the mirror, the power-down holds and the dummies, each matched group interdigitated or
+       common-centroid
    * - output_stage
      - schematic
-     - the driver and its load, the Miller capacitor with its nulling resistor, and the switch that
-       holds ``out`` at vss in power-down
+     - the driver and its load, the Miller capacitor with its nulling resistor, and the switches
+       that hold ``out`` at vss and ``o1`` at vdd in power-down
 
 Every follower bench simulates the input core as Magic extracts it from the drawn layout, and the
 reference and output stage from their schematics, with estimated wire loads between the blocks.
-The drawn core is shown below, with the pair in the second row from the top.
+The drawn core is shown below.
 
 .. image:: input_core.png
    :width: 45%
@@ -110,8 +113,9 @@ Operating conditions
    * - Source of the input
      - 1 kohm with 10 ns edges in every bench
 
-The specification sets four corners, and every row holds at each of them unless it names fewer.
-Passives follow the transistors' direction.
+The specification sets four corners, and the sign-off adds a fifth, fast at 1.08 V and 85 C, a
+crossing inside the specification's ranges where the gain is least. Every row holds at each of the
+five unless it names fewer. Passives follow the transistors' direction.
 
 .. list-table::
    :header-rows: 1
@@ -141,6 +145,11 @@ Passives follow the transistors' direction.
      - 1.32 V
      - 85 C
      - best case
+   * - ff_1p08V_85C
+     - fast
+     - 1.08 V
+     - 85 C
+     - best case
 
 Normal operation
 ----------------
@@ -152,9 +161,9 @@ The table below gives every row of the sign-off at every corner and condition th
 The margin is the distance from the specification's limit, positive where the limit holds, and the
 status is the sign-off's verdict on the row as a whole. The source column tells whether a figure
 comes from the schematic, from the whole buffer with the extracted core, or from the Python model.
-Note that signoff prints "on the schematic" in its own tables for rows that ran on the extracted
-core, which is a wording fault of the tool that stands in the pending list. The table takes the
-source from each run's netlist instead. The rows model_ugb and model_phase_margin come from the
+signoff words its rows "on the schematic", since the reference and the output stage have no layout
+and ran as schematics. The table takes the source from each run's netlists, which show the core
+extracted. The rows model_ugb and model_phase_margin come from the
 Python model, whose bench simulates the blocks at each corner, computes the model and compares it
 with the whole follower's loop at the same corner (section Model of the design notes).
 
@@ -171,9 +180,10 @@ loop bench of |follower run|.
 .. image:: plots/loop.png
 
 The gain and phase margin over the input range at every corner come from the range bench of the
-same run. The dashed lines are the specification's limits. The gain is lowest at the bottom of the
-range, where the driver has only 0.1 V across it, most of all in the slow hot corner. It falls again
-at the top of the range, where the output stage's load has only 0.15 V.
+same run. The dashed lines are the specification's limits. The gain is highest in the middle of
+the range and falls at both ends, where the output stage runs out of room. At the bottom the load
+has only 0.1 V across it, and at the top the driver has only 0.15 V, most of all at the fast hot
+corners.
 
 .. image:: plots/range.png
 
@@ -190,7 +200,7 @@ specification's 0.6 mV, and the dashed lines mark where the output enters it for
 Supply current
 ~~~~~~~~~~~~~~
 
-The table gives the supply current, enabled at 0.6 V input, at the four corners and at the
+The table gives the supply current, enabled at 0.6 V input, at the five corners and at the
 crossings that the specification's ranges allow. The specification's limit of 250 uA holds at the
 typical corner only. The constant-gm reference sets every branch current, and its current follows
 its rppd resistor and rises with temperature. The follower therefore draws the most, and more than
@@ -207,8 +217,9 @@ current flows out of the input pin into the source. A source of resistance R the
 follower's input by the current times R, and the output follows it. Each microampere gives 1 mV of
 error per kilohm of source resistance, so the last column of the table is the error per kilohm at
 each input. For a given error budget, keep the source resistance below the budget divided by the
-current at the lowest input used. The current falls by a factor of four to five every 0.1 V, and
-changes sign near 0.75 V, where the pair's junctions stop conducting and only leakage is left.
+current at the lowest input used. The current falls by a factor of about four every 0.1 V, and
+changes sign between 0.5 and 0.6 V, where the pair's junctions stop conducting. Above that a leakage
+of at most 1.7 nA flows into the pin.
 Every corner is simulated at 85 C, so ss_1p08V_m20C gives the same figures as ss_1p08V_85C. The
 figures come from the input_current bench of |follower run|, with the input swept at its source
 behind the bench's 1 kohm.
@@ -224,9 +235,9 @@ Power-down
 ~~~~~~~~~~
 
 With pd = 1 and en = 0 the reference and its start-up branch carry no current, ``vbp`` is pulled to
-vdd, ``vg`` and ``o1`` to vss, and an NMOS switch holds ``out`` at vss. The only current from vdd is
-leakage. The pair's sources are held at vss, so neither pair device is forward biased against its
-well whatever the input. The output level, supply current and forward bias below come from the
+vdd, ``vg``, ``vbn``, ``vc`` and ``vbo`` to vss and ``o1`` to vdd, and an NMOS switch holds ``out``
+at vss. The only current from vdd is leakage. The pair's sources and drains are held at vss, so
+neither pair device is forward biased against its well whatever the input. The output level, supply current and forward bias below come from the
 sleep bench at 0.6 V input. The specification's limit of 300 nA on the power-down current holds at
 ff_1p32V_85C (row powerdown_current above).
 
@@ -239,12 +250,12 @@ switch that pulls ``vbp`` to vdd works on en, though, so ``vbp`` is not held and
 sources leak more than in the legal power-down at the fast hot corners.
 
 With en = pd = 0 every switch on pd is open and the reference's foot is cut, so nothing holds
-``vg``, ``vc``, ``o1`` or ``out``. The start-up branch lifts the reference's foot onto ``vg``, and
-the pair's sources rise above their wells. The supply current stays small, but the output floats
-at a level that depends on the corner, and the pair's sources sit up to about 0.5 V forward above
-their wells at the crossings. That is the forward bias that the power-down is designed to avoid.
-The tables give both states at the four corners, from the sleep and illegal benches of
-|follower run|, and at the crossings, from |crossings run|.
+``vg`` or ``out``. The start-up branch lifts the reference's foot onto ``vg``, and the pair's
+sources rise above their wells. The supply current stays small, but the output floats at a level
+that depends on the corner, and the pair's sources sit up to about 0.5 V forward above their wells
+at the crossings. That is the forward bias that the power-down is designed to avoid. The tables
+give both states at the five corners, from the sleep and illegal benches of |follower run|, and at
+the crossings, from |crossings run|.
 
 .. include:: generated/pin_states.rst
 
@@ -270,13 +281,16 @@ There is no circuit fix for the en = pd = 0 state, so this rule stands in for on
 Known limits
 ~~~~~~~~~~~~
 
-At the crossings outside the specification's four corners the open-loop gain at 0.6 V falls just
-under 60 dB in the fast corners at 1.08 V (59.69 dB at ff_1p08V_85C, from ``make crossings`` on
-commit 20b6159, input core extracted). There the driver's VGS is lowest and leaves the cascode at
-its VDS,sat. The design notes give the reasons, and the item stands in the pending list.
+After the wake the output may pass its final value before it settles, by up to 10.4 mV at
+ss_1p08V_m20C and 0.6 V input (row wake_overshoot below) and by up to 18.2 mV at the cold crossing
+with best-case capacitors (``make crossings`` on commit 7047e02, input core extracted). A falling
+step of the whole range passes its final value by up to 10.9 mV at ff_1p08V_85C (row
+step_overshoot). Both lie inside the 2 us that the settling rows allow, and both stand in the
+pending list against our own target of 10 mV.
 
 The input noise at 100 kHz misses its stretch goal at the typical corner (row input_noise below).
-Most of it is the pair's shot noise and the mirror, and only more pair current would lower it.
+Half of it is the pair's shot noise and a third the short mirror's flicker noise, and only more
+pair current would lower the pair's share.
 
 Stretch rows
 ~~~~~~~~~~~~

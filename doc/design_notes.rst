@@ -2,671 +2,442 @@ Design notes
 ============
 
 The follower is a two-stage amplifier in unity gain. A bulk-driven pair of sg13_lv_pmos devices
-(M1, M2) takes the input on its n-wells, with the gates held at ``vg``. A PMOS tail (MT) feeds the
-pair, and an NMOS mirror (M3, M4) loads it, with a low-voltage cascode (MC4) between the mirror
-output and ``o1``. The second stage is an NMOS driver (M6) in weak inversion with a PMOS load (M7),
-compensated by a MIM capacitor (CC) with an rppd nulling resistor (RZ). A constant-gm reference
-makes ``vbp`` for every PMOS current source, ``vg`` from a replica of the pair stacked on a copy of
-the driver, and the cascode bias ``vc``. The input core (tail, pair, mirror, cascode) is drawn in
-Magic, and every follower bench simulates its extracted netlist. Figures below name the run that
-made them.
-The datasheet gives the user's view: pins, pin rule and every row at every corner.
+(M1, M2) takes the input on its n-wells, with the gates held at ``vg``, and a PMOS tail (MT) feeds
+it. The pair's drains fold into two NMOS sinks (MN1, MN2) through hv NMOS cascodes (MC1, MC2), and a
+PMOS mirror (MP3, MP4) on top turns the two branches into one output on ``o1``. The second stage is
+a PMOS driver (M6) in weak inversion with an hv NMOS load (M7), compensated by a MIM capacitor (CC)
+with an rppd nulling resistor (RZ). A constant-gm reference sets every current and makes ``vg`` from
+a replica of the pair, the cascode bias ``vc``, the sink bias ``vbn`` and the load bias ``vbo``.
+
+The folded stage replaced a mirror-loaded first stage whose gain was bounded by M1's own output
+conductance, which met both gain rows by less than 0.25 dB and gave 59.7 dB at ff_1p08V_85C. The
+candidates, their predictions and the records of what was built are in the note Margin candidates
+beside the records in ``doc/attempts``. The input core (tail, pair, sinks, cascodes, mirror and the
+power-down holds) is drawn in Magic, and every follower bench simulates its extracted netlist.
+Figures below name the run that made them. The datasheet gives the user's view.
 
 Sizing
 ------
 
-All PMOS current sources are whole 16/1 um fingers of one unit that carries 5 uA at the typical
-corner. The reference diode (MPB) has two units, so the tail's eight units give 40 uA and the load's
-24 units give 120 uA. The unit runs near weak inversion, so that the load stays saturated with
-0.15 V across it at the top of the input range.
+Input core
+~~~~~~~~~~
 
-The pair devices are 250/1 um in eight fingers. W/L of 250 keeps them in weak inversion at 20 uA,
-and W*L of 250 um2 keeps their share of the offset near 1 mV at the well. The mirror devices are
-80/2 um, undegenerated, so that the mirror pole sits at 46 to 55 MHz. The cascode MC4 is 640/4 um,
-wide enough to run in weak inversion with about 0.13 V across it at the fast hot corner, and long
-for its output resistance. Its bias ``vc`` comes from one reference unit into a quarter-size copy
-of MC4 (MCR, 160/4 um) stacked on a quarter-size copy of M3 (MRB, 20/2 um), so that M4's drain sits
-near the mirror diode's voltage. Each copy is drawn in the fingers of the device that it copies,
-since narrower fingers shifted ``vc`` by 20 mV and gave 6 mV of systematic offset.
+============= ======================== =================================================================
+Device        Size                     Reason
+============= ======================== =================================================================
+MT            160/1 um, 10 fingers     ten reference units of 16/1 um, 50 uA, for 8 MHz at the slow
+                                       cold corner with CC of 1.5 pF
+M1, M2        250/1 um, 8 fingers      W/L of 250 keeps them in weak inversion at 25 uA, and 250 um2
+                                       holds their offset share near 0.6 mV a device at the well
+MN1, MN2      57.6/6 um, 6 fingers     30 uA at 3 uA a square, in strong inversion, so that 346 um2
+                                       holds their offset share near 0.6 mV a device
+MC1, MC2      hv 25/1 um, 4 fingers    hv, so that they leak nothing at VGS = 0 in power-down, with
+                                       gm/gds near 100. 1 um keeps their gate off the fold nodes
+MP3, MP4      8/0.5 um, 4 fingers      5 uA, short, for a mirror pole above 200 MHz and a quick wake
+MSD           1/0.13 um                holds ``s`` at vss in power-down
+MF1, MF2      1/0.13 um                hold the fold nodes at vss in power-down, so that no p+ node of
+                                       the pair sits above its well
+============= ======================== =================================================================
 
-The driver M6 is 140/0.13 um at about 0.8 uA a square. In weak inversion it stays out of triode at
-0.1 V output, and the halo of the short channel raises its VGS, which sets ``o1``, to 0.30 V at the
-fast hot corner, where the cascode needs the room. The replica that makes ``vg`` stacks a quarter of
-a pair device (MRP) on a copy of the driver (MRD, 10/0.13 um in two fingers) and the level shift RS
-(1/68 um rppd). It places the pair's source ``s`` a fixed step above ``o1`` over process, which keeps
-``s - o1`` at 0.21 V or more at 0.1 V input and ``vdd - s`` at 0.17 V or more at VDD - 0.15 V.
+The sinks carry 30 uA and the pair 25 uA a side, so 5 uA flows through each cascode into the mirror.
+The fold nodes sit at the level ``x`` of the cascode bias, 0.17 to 0.31 V over the corners, which
+leaves the sinks 40 to 95 mV past their VDS,sat (``make budget``). The pair's drains are the fold
+nodes, so ``s`` sits 0.245 V or more above them at the bottom of the range, and its well junctions
+are forward biased less than in the first circuit, where ``s`` had to clear a driver's VGS.
 
-CC is 36 um square (about 1.9 pF) and RZ is 1/33 um of rppd (about 8.9 kohm). MSD, a 1/0.13 um
-NMOS on pd, holds ``s`` at vss in power-down.
+Output stage
+~~~~~~~~~~~~
+
+============= ======================== =================================================================
+Device        Size                     Reason
+============= ======================== =================================================================
+M6            100/0.3 um, 10 fingers   90 uA at 0.27 uA a square, in weak inversion, for gm and gm/gds
+                                       with 0.15 V across it at the top of the range
+M7            hv 288/1 um, 18 fingers  nine copies of MOB, 90 uA, hv for gm/gds above 100
+CC            MIM 32 x 32 um           about 1.5 pF, 8.2 MHz or more at every corner
+RZ            rppd 1/20.5 um           about 5.1 kohm, its zero in the left half plane near the
+                                       unity-gain frequency, and the least phase margin over the
+                                       range between 60 and 80 degrees at every corner
+MH            2/0.13 um                holds ``out`` at vss in power-down
+MO            1/0.13 um                holds ``o1`` at vdd, driver off, while en = 0
+MOA           1/0.13 um                holds ``o1`` at vdd while pd = 1, when the head switch leaves
+                                       ``va`` low
+============= ======================== =================================================================
+
+``o1`` sits at vdd less the driver's VSG, 0.59 to 0.96 V, so the mirror output MP4 keeps 0.35 V or
+more across it.
+
+Reference
+~~~~~~~~~
+
+The constant-gm core is unchanged: MPA and MPB (two 16/1 um units each, 10 uA), MN1 and MN2 (8 to 1),
+R1 (rppd 1/40 um, 10.4 kohm), the start-up branch (MS1 to MS3) and the switches on en and pd. Each
+bias below is a branch of whole reference units into a copy of the devices that it biases.
+
+============= ======================== =================================================================
+Device        Size                     Reason
+============= ======================== =================================================================
+MPR           48/1 um, 3 fingers       15 uA into the replica of ``vg``, of which 5 uA pass MRP
+MRP           62.5/1 um, 2 fingers     a quarter of a pair device at a quarter of its current, with its
+                                       well on ``rc``, the pair's well at the lowest input
+RS, RR        rppd 1/110, 1/38 um      put the replica's source, and so ``s``, a fixed step above
+                                       ``vsr`` at the lowest input
+MNS           2/1 um                   the replica's 5 uA sink
+CG            MIM 64 x 64 um           about 6 pF on ``vg``, which holds the tail saturated through a
+                                       full-range step
+MPC           32/1 um, 2 fingers       10 uA into the ``vc`` stack
+MCB           hv 50/1 um, 2 fingers    a cascode at the density of MC1 and MC2, so the fold nodes sit
+                                       at ``x``
+RX            rppd 1/88 um to vss      ``x`` near 0.23 V at the typical corner, the sinks' VDS
+MPN           48/1 um, 3 fingers       15 uA, which charge the sinks' gates at wake
+MNB           28.8/6 um, 3 fingers     three fingers of the sinks' 9.6/6 um at their density
+MPO, MOB      32/1 um, hv 32/1 um      10 uA into two fingers of the load's kind, ``vbo``
+MPV, MPW, MPX 1/0.13 um                hold ``vc``, ``vbn`` and ``vbo`` low on pd
+============= ======================== =================================================================
 
 Results
 -------
 
-The sign-off of commit 46a53c3 (``make test`` in a fresh clone, which runs ``signoff run`` on both
-configurations) gives the figures below, with the input core extracted and the reference and output
-stage on their schematics. The worst corner is named.
+The sign-off of commit d4482a8 (``make datasheet``, which runs ``signoff run`` on both
+configurations) gives the figures below at the five corners, with the input core extracted and the
+reference and output stage on their schematics. Both configurations end SIGNOFF PASS and the three
+planted faults of the follower are caught.
 
 ======================= ============ ========================== ====================
 Row                     Limit        Worst                      Corner
 ======================= ============ ========================== ====================
-open_loop_gain          60 dB        60.14 dB                   ff_1p32V_85C
-gain_over_range         50 dB        50.21 dB                   ss_1p08V_85C
-unity_gain_bandwidth    5 MHz        8.58 MHz                   ss_1p08V_m20C
-phase_margin            55 deg       85.2 deg                   ff_1p32V_85C
-stability               55 deg       76.3 deg                   ff_1p32V_85C
-offset_sigma            3 mV         1.93 mV (100 samples)      tt_1p20V_27C
-core_offset_sigma       3 mV         1.88 mV (core alone)       tt_1p20V_27C
-supply_current          250 uA       209.2 uA                   tt_1p20V_27C
-powerdown_current       300 nA       118.3 nA                   ff_1p32V_85C
-wake_settling           2 us         1.45 us                    ss_1p08V_m20C
-startup                 2 us         1.06 us                    ss_1p08V_m20C
-function                2 us         1.45 us                    ss_1p08V_m20C
+open_loop_gain          60 dB        71.36 dB                   ff_1p08V_85C
+gain_over_range         50 dB        55.62 dB                   ff_1p32V_85C
+unity_gain_bandwidth    5 MHz        8.20 MHz                   ss_1p08V_m20C
+phase_margin            55 deg       77.8 deg                   ff_1p08V_85C
+stability               55 deg       70.4 deg                   ff_1p32V_85C
+offset_sigma            3 mV         1.73 mV (100 samples)      tt_1p20V_27C
+core_offset_sigma       3 mV         1.65 mV (core alone)       tt_1p20V_27C
+supply_current          250 uA       229.0 uA                   tt_1p20V_27C
+powerdown_current       300 nA       124.1 nA                   ff_1p32V_85C
+wake_settling           2 us         0.956 us                   ss_1p08V_m20C
+startup                 2 us         0.334 us                   ss_1p08V_m20C
+function                2 us         0.956 us                   ss_1p08V_m20C
+model_ugb               15 %         0.19 %                     ff_1p32V_85C
 ======================= ============ ========================== ====================
 
-Both gain rows hold by less than 0.25 dB, and the crossings show the gain at 0.6 V 0.3 dB under
-60 dB in the fast corners at 1.08 V (see Corners and crossings).
+The same run prints the targets of the margin work as rows of our own:
 
-Bulk transconductance
----------------------
+======================= ===================== =============================== ========
+Row                     Target                Worst                           Status
+======================= ===================== =============================== ========
+gain_target             63 dB                 71.36 dB, ff_1p08V_85C          met
+range_target            53 dB                 55.62 dB, ff_1p32V_85C          met
+bandwidth_target        8 MHz                 8.20 MHz, ss_1p08V_m20C         met
+stability_band          60 to 80 deg          70.4 to 79.7 deg                met
+offset_target           2 mV                  1.73 mV                         met
+supply_target           230 uA                229.0 uA                        met
+powerdown_target        150 nA                124.1 nA                        met
+input_current_target    1 uA at 85 C          0.40 uA, ff_1p32V_85C           met
+gain_mismatch           60 dB, 20 samples     71.02 dB, ff_1p08V_85C          met
+tail_headroom           0 V                   0.101 V, ff_1p08V_85C           met
+wake_target             1 us                  0.999 us, ss_1p08V_m20C         met
+wake_overshoot          10 mV                 10.44 mV, ss_1p08V_m20C         missed
+step_overshoot          10 mV                 10.87 mV, ff_1p08V_85C          missed
+wake_fall               0 mV                  5.82 mV, ff_1p08V_85C           missed
+input_noise             40 nV/rtHz            69.8 nV/rtHz, tt_1p20V_27C      missed
+======================= ===================== =============================== ========
 
-The plan assumed gmb/gm of 0.13. The project's own bench ``bulk_factor`` reads gm and gmb of M1 at
-its operating point in the closed-loop follower. The measured ratio is nearly twice the plan's,
-because the source-to-well junction is forward biased by 0.2 to 0.6 V over the range:
-
-============== ========= ========= ==============
-Corner          0.1 V     0.6 V     VDD - 0.15 V
-============== ========= ========= ==============
-tt_1p20V_27C    0.361     0.247     0.204
-ss_1p08V_m20C   0.304     0.228     0.201
-ss_1p08V_85C    0.425     0.272     0.230
-ff_1p32V_85C    0.494     0.282     0.211
-============== ========= ========= ==============
-
-The table was read on the first circuit. In the adopted circuit the least ratio over the range is
-0.211 to 0.238 at the four corners (sign-off of commit 46a53c3).
-
-gmb at 0.6 V is 89 to 161 uS for 20 uA, so the budgets were redone with gmb of about 100 uS. That
-halves the mirror's share of the offset at the well and lets the Miller capacitor grow to 1.6 pF,
-which buys phase margin. The higher gmb at 0.1 V input raises the unity-gain frequency there by
-about 40 %, as the review expected.
+The misses stand in ``signoff/pending`` with the records that tried them. The wake meets its 1 us
+target by less than a nanosecond at the top of the range at ss_1p08V_m20C.
 
 Gain
 ----
 
-The first circuit gave 52.8 dB at 0.6 V and 32.4 dB over the range at ff_1p32V_85C. Its gain budget
-(below) showed three limits. The mirror output M4 set the first stage's output conductance even
-with its degeneration, so the first stage gave only 19 to 30 dB. The driver, at 2 to 3 uA a square,
-was in triode at 0.1 V output in the hot corners, which left the second stage 2.6 to 6 dB there.
-At the top of the range the load M7, with 0.15 V across it, took over. ``make characterise``
-tabulates the candidate devices at the four corners (``characterise/devices.txt``, generated), and
-we sized every attempt from it.
+The first circuit, a mirror-loaded first stage with a low-voltage cascode and a driver in weak
+inversion, was reached in six recorded attempts (``gain_attempt_*.txt``, ``adopted.txt``). Its
+first stage stopped at gmb2 over M1's own gds, 33.6 to 40.6 dB, and the cascode under the NMOS
+driver's VGS had 11 mV past VDS,sat at the fast hot corners, so no sizing could give margin. The
+folded stage takes M1's drain onto a fold node, where the cascode divides its conductance by about
+100, and puts the PMOS driver's input near vdd, where the mirror has room.
 
-We recorded six attempts. The first three are sizings of the first circuit's structure, recorded
-with the gain benches only. Attempts 4 to 6 are three distinct structures from the plan, each given
-first to a reviewer who tried to break it (see the design review), mended, then recorded by
-``doc/attempts/record.sh``, which runs every bench of the follower at the four corners on the
-schematic and the offset at 100 samples. Each record names its commit and patch. Figures are the
-worst corner, on the schematic.
+``make budget`` runs the ``gain_budget`` bench at the five corners on the schematic and prints each
+stage's gain, every conductance on ``o1`` and ``out`` and every device's VDS against its VDS,sat.
+The figures below are from commit d4482a8. At 0.6 V the two stages add up to 0.9 to 1.2 dB more
+than the loop bench's gain, since the budget takes the first stage's transconductance as one pair
+device's gmb, about 12 % more than the gmb1 that the model fits to the whole first stage.
 
-============================================================ ============== =============== ========== ============
-Attempt                                                      open_loop_gain gain_over_range stability  wake
-============================================================ ============== =============== ========== ============
-1. First cut, mirror 80/2 um, 0.1 V degeneration             50.8 dB        33.3 dB
-2. Degeneration doubled to 0.2 V, driver 40/2 um             54.3 dB        21.5 dB
-3. Mirror 160/4 um, driver 120/1 um, load of 16 units        36.6 dB        28.2 dB
-First circuit as landed (``landed.txt``)                     52.8 dB        32.5 dB         63.9 deg   0.74 us
-4. Self-cascode mirror                                       54.3 dB        34.3 dB         61.9 deg   0.70 us
-5. Low-voltage cascode MC4 on the mirror output              62.6 dB        41.3 dB         63.4 deg   0.72 us
-6. Attempt 5 with a weak-inversion driver, replica on it     60.2 dB        50.6 dB         70.4 deg   1.35 us
-============================================================ ============== =============== ========== ============
+=============== ======= ============ ============= ====== ====== ====== ==============
+Corner          Input   First stage  Second stage  s      f      o1     MP4 on ``o1``
+=============== ======= ============ ============= ====== ====== ====== ==============
+tt_1p20V_27C    0.10    45.1         18.7          0.478  0.233  0.781  90 %
+tt_1p20V_27C    0.60    42.8         33.5          0.579  0.231  0.767  90 %
+tt_1p20V_27C    1.05    41.4         22.9          0.655  0.230  0.753  90 %
+ss_1p08V_m20C   0.10    48.7         23.6          0.456  0.170  0.609  84 %
+ss_1p08V_m20C   0.60    46.4         33.3          0.551  0.169  0.597  85 %
+ss_1p08V_m20C   0.93    45.3         25.7          0.606  0.167  0.587  85 %
+ss_1p08V_85C    0.10    45.8         15.7          0.511  0.241  0.650  88 %
+ss_1p08V_85C    0.60    43.5         32.7          0.620  0.240  0.634  88 %
+ss_1p08V_85C    0.93    42.3         21.3          0.680  0.239  0.622  88 %
+ff_1p32V_85C    0.10    42.9         13.6          0.576  0.311  0.964  93 %
+ff_1p32V_85C    0.60    40.3         33.6          0.694  0.312  0.946  93 %
+ff_1p32V_85C    1.17    38.4         18.7          0.798  0.310  0.927  93 %
+ff_1p08V_85C    0.10    42.9         14.1          0.539  0.274  0.728  92 %
+ff_1p08V_85C    0.60    40.2         32.0          0.653  0.273  0.709  92 %
+ff_1p08V_85C    0.93    39.0         19.5          0.714  0.272  0.696  92 %
+=============== ======= ============ ============= ====== ====== ====== ==============
 
-The self-cascode mirror gains nothing in this kit. Its long lower device has the lower threshold and
-runs in strong inversion, so the inner node sits 70 to 140 mV up and the upper device has no room
-under ``o1``. The low-voltage cascode lifts the first stage by 7 to 11 dB and meets the 0.6 V row at
-every corner, but leaves the bottom of the range to a driver in triode. Attempt 6 keeps the cascode
-and moves the output stage. Its short driver in weak inversion gives 13 to 20 dB at 0.1 V output,
-and a ``vg`` replica built on a copy of the driver lets ``s`` follow ``o1`` over process. It is the
-only structure that meets both gain rows, and we adopted it with MSD added (``adopted.txt``). The
-compensation then grew for the overshoot (``overshoot.txt``), which does not move the gain.
+Gains in dB and voltages in V. The last column is MP4's share of the conductance on ``o1``, which
+sets the first stage everywhere: 38.4 to 48.7 dB against 19 to 30 dB in the first circuit. The
+cascoded fold node gives the rest, 6 to 16 %. The second stage is highest in the middle of the range
+(32.0 to 33.6 dB). At the bottom the load M7 has 0.1 V across it, under its VDS,sat of 0.10 to
+0.16 V, and carries 89 to 95 % of the conductance on ``out``, so the second stage gives 13.6 to
+23.6 dB. At the top the driver M6 has 0.15 V, near or under its VDS,sat of 0.11 to 0.17 V, and
+carries 85 to 93 %. The least gain over the range is therefore at the ends, 55.6 dB at
+ff_1p32V_85C with the core extracted, and the gain at 0.6 V is 71.4 dB or more.
 
-The margins are thin. At ff_1p32V_85C and 0.6 V the driver's VGS of 0.30 V leaves MC4 0.13 V,
-about its VDS,sat, over M4's 0.15 V. At the top of the range ``o1`` falls to 0.27 V and MC4 keeps
-0.11 V, so the first stage gives only 31.6 dB there and the second stage carries the rest. At the
-bottom of the range the first stage (34.6 to 39.4 dB) is near the pair's own bound gmb2/gds1 of
-33.6 to 40.6 dB, so no load can give much more there, and the second stage at VDS = 0.1 V and 85 C
-is bounded by (exp(0.1/0.03086) - 1)/1.34 = 18.4, or 25.3 dB, of which the driver gives 13.4 to
-14.1 dB. The budget's section Bounds works these out.
+Twenty mismatch samples of the loop at ff_1p08V_85C give 71.02 to 71.77 dB (row gain_mismatch),
+so the margin is not spent by mismatch.
 
-The costs of attempt 6 against the first circuit, on the schematic: the wake at ss_1p08V_m20C grew
-from 0.74 to 1.35 us, because ``vc`` charges the cascode gates from one 5 uA unit. The input
-current at 85 C grew from 3.5 to 5.7 uA, because ``s`` sits higher over the wells at the bottom of
-the range. The offset sigma grew from 1.13 to 1.77 mV without the degeneration, and the noise at
-100 kHz from 50.4 to 54.7 nV/rtHz.
+Bulk transconductance
+---------------------
 
-Gain budget
------------
+The plan assumed gmb/gm of 0.13. The project's bench ``bulk_factor`` reads gm and gmb of M1 at its
+operating point in the closed-loop follower. In the first circuit the ratio was 0.20 to 0.49 over
+the range and the corners, highest at 0.1 V, because ``s`` sat 0.2 to 0.6 V above the wells and
+forward biased them. In
+the folded stage ``s`` sits lower, and the least ratio over the range is 0.190 to 0.214 at the five
+corners (sign-off of commit d4482a8). The gmb of a pair device at 0.6 V is 101 to 175 uS for 25 uA.
 
-We split the open-loop gain of the first circuit into its two stages and, within each stage, into
-the devices that load its output node. The project bench ``gain_budget`` takes the operating
-point of the closed-loop follower at 0.1 V, 0.6 V and VDD - 0.15 V input and prints every
-conductance on ``o1`` and ``out``. The first stage's gain is gmb2 over the sum on ``o1``: gds1,
-M1's drain junction, gds4 after its degeneration, gds4 / (1 + (gm4 + gmb4 + gds4) R4), and the
-power-down switch MO. The second stage's gain is gm6 over the sum on ``out``: gds6, gds7, the
-junctions of M2's source and drain to its well (which is ``out``) and the hold switch MH. The
-bench also prints the node voltages, each device's VDS against its VDS,sat and the mirror pole.
+Offset
+------
 
-The figures below come from ``make budget``, which runs ``signoff sim signoff/follower.toml
-gain_budget --corner tt_1p20V_27C,ss_1p08V_m20C,ss_1p08V_85C,ff_1p32V_85C --schematic`` on the
-schematic netlists. The last column is the loop gain of the ``range`` bench at the same input,
-from ``signoff sim signoff/follower.toml range`` at the same corners on the same netlists. The sum
-of the two stages agrees with it within 0.4 dB at every point, so the split can be trusted.
+The model's offset at the typical corner, 1.71 mV against 1.73 mV from the 100 samples of row
+offset_sigma, splits into the mirror MP3 and MP4 (0.82 mV each), the sinks MN1 and MN2 (0.64 mV
+each) and the pair (0.62 mV each). The mirror is short for its pole and the wake, and its share is
+the largest. A longer mirror (12/0.75 um, ``folded_mirror.txt``) lowers the offset from 1.48 to
+1.28 mV on the schematic and costs 4.3 mV of wake overshoot. The core alone gives 1.65 mV
+(core_offset_sigma).
 
-Stage gains
-~~~~~~~~~~~
+The folded stage has almost no systematic offset. Both fold nodes sit at ``x``, and the mirror's
+drains ``m`` and ``o1`` differ by at most 23 mV, which MP4's conductance of under 2 uS turns into
+less than 0.15 mV at the input (the offset bench without mismatch gives -0.14 to 0.01 mV). The
+settled output lies within 0.23 mV of the input at every corner and level (row output_error), and
+the first circuit's small current into ``o1`` is gone.
 
-Gains in dB.
+Wake and large steps
+--------------------
 
-=============== ======= ============ ============= ====== ===========
-Corner          Input   First stage  Second stage  Sum    Range bench
-=============== ======= ============ ============= ====== ===========
-tt_1p20V_27C    0.10    28.0         10.3          38.3   38.2
-tt_1p20V_27C    0.60    25.8         28.9          54.7   54.5
-tt_1p20V_27C    1.05    24.4         24.8          49.2   49.1
-ss_1p08V_m20C   0.10    26.2         18.5          44.7   44.7
-ss_1p08V_m20C   0.60    25.2         29.3          54.5   54.4
-ss_1p08V_m20C   0.93    24.5         27.2          51.7   51.6
-ss_1p08V_85C    0.10    27.7         5.9           33.6   33.8
-ss_1p08V_85C    0.60    25.7         27.8          53.6   53.5
-ss_1p08V_85C    0.93    24.5         21.5          46.1   45.9
-ff_1p32V_85C    0.10    29.9         2.6           32.5   32.5
-ff_1p32V_85C    0.60    24.5         28.5          53.1   52.8
-ff_1p32V_85C    1.17    19.4         20.4          39.7   39.4
-=============== ======= ============ ============= ====== ===========
+At wake the reference starts by itself, each bias branch charges its own node from whole reference
+units in proportion to its load (15 uA into the sinks' gates, 10 uA into ``vc`` and ``vbo``), and
+the output slews from vss to the input. The wake takes 0.40 to 0.999 us over the five corners and
+three inputs, longest at ss_1p08V_m20C and the top of the range. The startup bench gives 0.334 us
+at worst on its 1 us supply ramp.
 
-The first stage gives only 19 to 30 dB at every point. The second stage gives 28 to 29 dB in the middle of the range, 20 to 27 dB at the top and
-only 2.6 to 18.5 dB at the bottom.
+While the output slews up, the pair steers the whole 50 uA tail into f2, whose sink takes only
+30 uA, so f2 rises towards ``s``, MC2 turns off and the mirror loses its current. When the output
+reaches the input, f2 must fall back before the mirror and then ``o1`` recover, and the output
+passes its final value meanwhile. The review found ``vbn`` settling about 100 ns after ``vbp`` at the
+cold corners as well (W1 of the design review). With the core extracted the wake overshoots by 10.44 mV at ss_1p08V_m20C and 0.6 V, and
+by 18.2 mV at the crossing ss_1p08V_m20C_bcs, whose best-case capacitors leave the loop 68.6
+degrees of phase margin. A falling step turns the
+same over onto f1 and overshoots by 10.87 mV at ff_1p08V_85C. At the fast hot corners the output
+falls back by up to 5.8 mV after its first pass of the final value during the wake (row wake_fall).
 
-Loads on o1
-~~~~~~~~~~~
+``vg`` carries CG, about 6 pF. A full-range step couples the pair's gate to its wells, and the tail
+keeps at least 0.101 V past its VDS,sat through every step of the frame at every corner (row
+tail_headroom), against the first circuit's tail, which dropped out.
 
-Conductances in uS. M1's drain junction and MO are below 0.2 uS everywhere and are left out.
+We recorded three variants for these rows (Margin candidates). A longer mirror and wider cascodes
+each put more capacitance where the recovery is slowest and overshoot more. Clamps from the fold
+nodes to vss remove the fall but raise the step overshoot. The adopted circuit is the best of the
+four on the overshoots, and the misses stand in ``signoff/pending``.
 
-=============== ======= ====== ====== ====== ============== ========== ==========
-Corner          Input   gmb2   gds1   gds4   gds4 degen.    M1 share   M4 share
-=============== ======= ====== ====== ====== ============== ========== ==========
-tt_1p20V_27C    0.10    165    2.28   15.5   4.26           35 %       65 %
-tt_1p20V_27C    0.60    118    1.70   15.8   4.37           28 %       72 %
-tt_1p20V_27C    1.05    98     1.48   15.8   4.42           25 %       75 %
-ss_1p08V_m20C   0.10    115    2.38   10.9   3.22           43 %       57 %
-ss_1p08V_m20C   0.60    88     1.57   11.0   3.28           32 %       68 %
-ss_1p08V_m20C   0.93    78     1.35   11.1   3.31           29 %       71 %
-ss_1p08V_85C    0.10    146    1.84   13.1   4.00           31 %       67 %
-ss_1p08V_85C    0.60    108    1.29   14.6   4.29           23 %       77 %
-ss_1p08V_85C    0.93    93     1.15   14.6   4.34           21 %       79 %
-ff_1p32V_85C    0.10    233    2.10   18.8   5.29           28 %       71 %
-ff_1p32V_85C    0.60    161    1.80   29.2   7.77           19 %       81 %
-ff_1p32V_85C    1.17    122    1.59   43.5   11.55          12 %       88 %
-=============== ======= ====== ====== ====== ============== ========== ==========
+Power-down and pin states
+-------------------------
 
-M4 sets the first stage's output conductance at every point, with 57 to 88 % of it after the
-degeneration has divided gds4 by 3.4 to 3.8. In the fast hot corner M4's VDS falls to 0.130 V at
-the top, below its VDS,sat of 0.150 V, and gds4 rises to 43.5 uS. Even with an ideal mirror the
-stage would stop at gmb2 / gds1, which is worked out under Bounds.
+In power-down the head switch opens on pd and the foot switch on en, so the reference and every
+branch that copies it carry leakage only. MPV, MPW and MPX pull ``vc``, ``vbn`` and ``vbo`` low, MPG
+pulls ``vg`` low, MSD, MF1 and MF2 hold ``s`` and both fold nodes at vss, MO and MOA hold ``o1`` at
+vdd with the driver off, and MH holds ``out`` at vss. The power-down current is 124.1 nA at
+ff_1p32V_85C, and no p+ node of the pair sits more than 0.0031 mV above its well at any corner and
+input (row powerdown_forward_bias). The hv cascodes were chosen for this state (see Failures met on
+the way).
 
-Loads on out
-~~~~~~~~~~~~
-
-Conductances in uS. MH is below 0.01 uS everywhere and is left out.
-
-=============== ======= ====== ======= ====== ============= ========== ========== ===============
-Corner          Input   gm6    gds6    gds7   M2 junctions  M6 share   M7 share   junction share
-=============== ======= ====== ======= ====== ============= ========== ========== ===============
-tt_1p20V_27C    0.10    1602   481.7   5.4    0.4           99 %       1 %        0 %
-tt_1p20V_27C    0.60    1790   54.6    9.6    0.0           85 %       15 %       0 %
-tt_1p20V_27C    1.05    1716   36.2    62.4   0.0           37 %       63 %       0 %
-ss_1p08V_m20C   0.10    1503   173.5   4.6    0.0           97 %       3 %        0 %
-ss_1p08V_m20C   0.60    1542   43.8    9.0    0.0           83 %       17 %       0 %
-ss_1p08V_m20C   0.93    1493   31.4    34.0   0.0           48 %       52 %       0 %
-ss_1p08V_85C    0.10    1257   588.7   5.0    43.4          92 %       1 %        7 %
-ss_1p08V_85C    0.60    1474   49.6    10.2   0.0           83 %       17 %       0 %
-ss_1p08V_85C    0.93    1415   36.3    82.1   0.0           31 %       69 %       0 %
-ff_1p32V_85C    0.10    1544   1053.0  6.2    86.9          92 %       1 %        8 %
-ff_1p32V_85C    0.60    1992   64.1    10.3   0.1           86 %       14 %       0 %
-ff_1p32V_85C    1.17    1892   39.4    141.6  0.0           22 %       78 %       0 %
-=============== ======= ====== ======= ====== ============= ========== ========== ===============
-
-At 0.1 V output the driver runs at 2 to 3.3 uA per square (120 to 197 uA on 60 squares), so its
-VDS,sat is 0.12 to 0.21 V against a VDS of 0.10 V and it is in triode. gm6 / gds6 is then 1.5 at
-ff_1p32V_85C and 8.7 at ss_1p08V_m20C. At 85 C M2's source junction to its well is forward biased
-by 0.55 to 0.57 V, and M2's junctions add 43 to 87 uS on ``out``. At the top of the range the
-load M7 has 0.15 V and carries 52 to 78 % of the conductance. PSP103 reports the junction
-conductances of the PMOS with a negative sign, so the bench counts their size.
-
-Operating points
-~~~~~~~~~~~~~~~~
-
-Voltages in V. The last three columns give VDS over VDS,sat of M4, M6 and M7.
-
-=============== ====== ====== ====== ====== ====== ====== ======= ============ ============ ============
-Corner          Input  s      m      o1     s - m  s - o1 vdd - s M4           M6           M7
-=============== ====== ====== ====== ====== ====== ====== ======= ============ ============ ============
-tt_1p20V_27C    0.10   0.634  0.321  0.354  0.313  0.280  0.566   0.250/0.121  0.101/0.157  1.099/0.132
-tt_1p20V_27C    0.60   0.746  0.320  0.326  0.426  0.420  0.454   0.223/0.121  0.600/0.144  0.600/0.132
-tt_1p20V_27C    1.05   0.827  0.318  0.310  0.509  0.517  0.373   0.208/0.121  1.049/0.138  0.151/0.132
-ss_1p08V_m20C   0.10   0.591  0.339  0.389  0.252  0.201  0.489   0.315/0.099  0.102/0.123  0.978/0.107
-ss_1p08V_m20C   0.60   0.693  0.338  0.367  0.355  0.326  0.387   0.294/0.099  0.602/0.114  0.478/0.107
-ss_1p08V_m20C   0.93   0.751  0.337  0.356  0.414  0.395  0.329   0.283/0.099  0.931/0.110  0.149/0.107
-ss_1p08V_85C    0.10   0.653  0.312  0.380  0.341  0.272  0.427   0.277/0.141  0.105/0.187  0.975/0.153
-ss_1p08V_85C    0.60   0.779  0.326  0.343  0.452  0.435  0.301   0.232/0.142  0.601/0.169  0.479/0.153
-ss_1p08V_85C    0.93   0.844  0.325  0.329  0.519  0.515  0.236   0.218/0.142  0.930/0.163  0.150/0.153
-ff_1p32V_85C    0.10   0.677  0.287  0.336  0.390  0.341  0.643   0.209/0.147  0.105/0.209  1.215/0.163
-ff_1p32V_85C    0.60   0.811  0.310  0.291  0.501  0.520  0.509   0.151/0.150  0.599/0.186  0.721/0.163
-ff_1p32V_85C    1.17   0.921  0.309  0.269  0.613  0.652  0.399   0.130/0.150  1.167/0.175  0.153/0.163
-=============== ====== ====== ====== ====== ====== ====== ======= ============ ============ ============
-
-Note that ``o1`` is the driver's VGS at its current, not a voltage that the mirror chooses. It is
-lowest at ff_1p32V_85C (0.27 to 0.34 V), where it leaves M4 at the edge of saturation, and
-highest at ss_1p08V_m20C.
-
-Devices
-~~~~~~~
-
-``make characterise`` tabulates gm/gds at VDS of 0.1 to 0.6 V, and gm/ID, VGS and VDS,sat at
-0.3 V, for sg13_lv_nmos, sg13_hv_nmos and sg13_lv_pmos of L = 0.5 to 8 um (and 0.2 and 0.3 um
-for the lv devices), at 0.1, 0.3, 1 and 3 uA per square and the four corners of the
-specification. It also gives the conductance that three mirror output structures put on ``o1``.
-It runs plain ngspice sweeps of single devices and of those structures with the kit's corner
-libraries, and the table is committed beside its generator. What it shows for the gain:
-
-* The lv NMOS reaches gm/gds of at most 11.6 at VDS = 0.1 V and 85 C, at L = 8 um and 0.1 uA per
-  square. At 0.3 uA per square it is 7.0 to 8.7, at 1 uA per square 3.8 to 4.2, and at 3 uA
-  per square, near the density of the first circuit's driver, 1.3 to 1.4. At VDS = 0.6 V it is 24 to 73 for L
-  of 0.5 um and more.
-* The hv NMOS is 2 to 16 times better at VDS of 0.2 V and more, the more so the longer it is,
-  and no better at 0.1 V. It needs VGS of 0.44 to 0.69 V at 85 C and 0.64 to 0.76 V at
-  ss_1p08V_m20C at 0.1 to 0.3 uA per square.
-* The lv PMOS reaches 100 to 1500 at VDS of 0.2 V and more for L of 1 um and more at 0.1 uA
-  per square.
-* The lv NMOS has very little VGS at ff_1p32V_85C: 0.04 to 0.20 V for L of 1 um and more at 0.1
-  to 1 uA per square. The halo of a short channel raises it, to 0.28 V at L = 0.2 um and 0.3 uA
-  per square, where gm/gds at VDS = 0.1 V is still 5.2 and gm/ID 18.6.
-* Mirror output structures simulated alone (with an ideal source on the diode side) reproduce
-  the first circuit's conductance on ``o1`` (7.8 and 11.5 uS at ff_1p32V_85C). The self-cascode
-  of the gain plan gains nothing below about 0.3 V on ``o1``: its long lower device has the
-  lower VT, so the inner node sits 75 to 123 mV up and the composite needs more room than a plain
-  device. A low-voltage cascode that holds M4's drain at the diode's VGS puts 0.4 to 2.3 uS on
-  ``o1`` at the voltages that the driver gives.
-* The 1/19 um rppd of the degeneration is 4.51 to 5.50 kohm over the corners, and the 32/32 um
-  MIM Miller capacitor 1.39 to 1.70 pF.
-
-Bounds
-~~~~~~
-
-The worst corners are the hot ones at the bottom of the range and ff_1p32V_85C at the top.
-
-Second stage at VDS = 0.1 V and 85 C. UT = kT/q = 30.86 mV at 358 K, so VDS / UT = 3.24 and
-exp(3.24) = 25.6. The lv NMOS table gives gm/ID = 24.2 /V in weak inversion at ff_1p32V_85C,
-so n = 1 / (24.2 x 0.03086) = 1.34. A device in weak inversion then has gm/gds of at most
-(25.6 - 1) / 1.34 = 18.4, or 25.3 dB, before channel-length modulation and DIBL. The table
-measures 11.6 (21.3 dB) for the longest device at the lowest density, and 5.2 to 8.7 (14 to
-19 dB) for a driver at 0.3 uA per square. M2's forward-biased junctions (87 uS at
-ff_1p32V_85C) load the same node. A second stage of 12 to 15 dB at the bottom is therefore the
-practical best, and the first stage must carry 35 to 38 dB there for 50 dB in all. With the
-review's 10 dB of second stage it must carry 40 dB.
-
-First stage against the pair. With an ideal mirror the first stage stops at gmb2 / (gds1 +
-gjd1). From the budget's conductances this is:
-
-=============== ======= ======= =======
-Corner          0.1 V   0.6 V   Top
-=============== ======= ======= =======
-tt_1p20V_27C    37.2    36.8    36.4
-ss_1p08V_m20C   33.6    35.0    35.3
-ss_1p08V_85C    37.2    38.4    38.1
-ff_1p32V_85C    40.6    39.0    37.7
-=============== ======= ======= =======
-
-The 40 dB first stage that the review asks for is out of reach at three corners with the pair at
-L = 1 um, whatever the mirror. It is lowest at ss_1p08V_m20C and 0.1 V, where ``s - o1`` is
-0.20 V. Doubling the pair's length lowers gds1 to 0.6 times at the same VDS (lv PMOS table) and
-raises the ceiling by about 4 dB, and a larger ``s - o1`` raises it further.
-
-First-stage stack at 1.08 V. If ``vg`` moves up by some amount at a corner, ``s`` moves with it
-over the whole range, and ``m`` or ``o1`` may rise by as much plus the spare margin at the bottom.
-The room is therefore (vdd - s at the top - 0.15 V) + (s - o1 at the bottom - 0.20 V) for ``o1``,
-and the same with ``s - m`` for ``m``:
-
-=============== =================== ====================== ====================== =========== ==========
-Corner          vdd - s at the top  s - o1 at the bottom   s - m at the bottom    Room, o1    Room, m
-=============== =================== ====================== ====================== =========== ==========
-ss_1p08V_m20C   0.329               0.201                  0.252                  0.181       0.231
-ss_1p08V_85C    0.236               0.272                  0.341                  0.158       0.227
-=============== =================== ====================== ====================== =========== ==========
-
-So ``o1`` may rise by 0.16 V and ``m`` by 0.23 V at 1.08 V, but only if ``vg`` moves by its own
-amount at each corner. The replica of the first circuit moves ``vg`` by the same amount at every
-corner, and then ss_1p08V_85C allows only 0.086 V at the top while ss_1p08V_m20C has no spare
-``s - o1`` at the bottom, which limits ``o1`` to 0.087 V and ``m`` to 0.138 V. The 0.15 V of the
-gain plan holds only with a replica that follows ``o1``, which is the driver's VGS.
-
-Mirror pole. gm3 / (1 + gm3 R3) over the gate capacitance of M3 and M4 and the drains on ``m``
-(1.10 to 1.55 pF) gives 15.5 to 18.1 MHz at every corner and input, against a unity-gain
-frequency of 7.7 to 15.8 MHz at 0.6 V (``loop`` bench). The first circuit's mirror pole is
-therefore at 1.0 to 2.3 times the unity-gain frequency, not the 4 times that the review asks of
-every candidate, and its phase margin of 63 degrees or more rests on the doublet's zero at twice
-the pole. Undegenerated, the same mirror would reach 45 to 57 MHz, but its share of the
-offset at the well would grow from about 0.5 to 1.7 mV.
-
-Gain attempts 4 to 6
-~~~~~~~~~~~~~~~~~~~~
-
-Each attempt below is a patch against the circuit above, recorded by ``doc/attempts/record.sh``
-with every bench at the four corners on the schematic netlists. The stage gains come from the
-``gain_budget`` bench of the same record. For a cascoded or self-cascode mirror the bench takes
-the device on ``o1`` (MC4, or the upper half M4U) as the mirror output and the output resistance
-of the device below it (M4, or the lower half M4L) as its degeneration, which is the exact form of
-a cascode's output conductance. An undegenerated diode enters the mirror pole with R3 = 0. In
-every attempt the two stages add up to the ``loop`` bench's gain at 0.6 V within 0.2 dB. At the
-bottom of the range at the hot corners the budget reads up to 2 dB less than the ``range`` bench,
-because M2's forward-biased source junction loads ``out`` in a way that the conductance sum
-counts in full.
-
-Cells give the first stage plus the second stage in dB, at 0.1 V, 0.6 V and VDD - 0.15 V input.
-The mirror pole is taken at 0.6 V and set against four times the unity-gain frequency of the
-``loop`` bench at the same corner.
-
-Attempt 4, self-cascode mirror (M3 and M4 each 80/1 um over 40/4 um, no degeneration):
-
-=============== ============= ============= ============= ============ ============
-Corner          0.1 V         0.6 V         Top           Pole (MHz)   4 UGB (MHz)
-=============== ============= ============= ============= ============ ============
-tt_1p20V_27C    28.6 + 10.7   26.4 + 28.9   25.0 + 24.6   12.6         43.3
-ss_1p08V_m20C   26.1 + 18.8   25.1 + 29.3   24.3 + 27.1   11.2         30.4
-ss_1p08V_85C    28.6 + 6.0    26.5 + 27.8   25.3 + 21.3   10.5         35.9
-ff_1p32V_85C    31.4 + 2.8    27.6 + 28.6   24.8 + 19.7   13.0         60.7
-=============== ============= ============= ============= ============ ============
-
-The first stage reaches at most 31.4 dB and falls to 24.3 dB at ss_1p08V_m20C at the top, far
-from 40 dB. The composite's lower device runs in strong inversion, so the inner node sits high and
-the upper device has little room under ``o1``. The pole falls to a quarter of 4 UGB.
-
-Attempt 5, low-voltage cascode MC4 (160/2 um) on the mirror output, mirror 80/2 um undegenerated,
-``vc`` from a unit of the reference into copies drawn in the fingers of MC4 and M3:
-
-=============== ============= ============= ============= ============ ============
-Corner          0.1 V         0.6 V         Top           Pole (MHz)   4 UGB (MHz)
-=============== ============= ============= ============= ============ ============
-tt_1p20V_27C    35.5 + 10.5   34.2 + 28.9   32.5 + 24.6   55.5         46.2
-ss_1p08V_m20C   32.7 + 18.4   33.4 + 29.3   33.1 + 27.2   54.5         31.4
-ss_1p08V_85C    35.4 + 6.0    34.9 + 27.8   33.4 + 21.2   46.4         38.2
-ff_1p32V_85C    38.1 + 3.0    34.3 + 28.6   30.4 + 19.3   53.3         67.0
-=============== ============= ============= ============= ============ ============
-
-The cascode lifts the first stage by 7 to 11 dB and the gain at 0.6 V to 62.6 dB or more at every
-corner. The bottom of the range is left to the driver, which is in triode at VDS = 0.1 V in the
-hot corners (3.0 and 6.0 dB). The least first stage is 30.4 dB at ff_1p32V_85C at the top, where
-``o1`` falls to 0.27 V and leaves MC4 near its VDS,sat.
-
-Attempt 6, attempt 5 with the driver in weak inversion (140/0.13 um), the ``vg`` replica on a copy
-of the driver (MRD 10/0.13 um in two of its 5 um fingers, RS 1/68 um), and a wider and longer
-cascode (MC4 640/4 um, its copy MCR 160/4 um):
-
-=============== ============= ============= ============= ============ ============
-Corner          0.1 V         0.6 V         Top           Pole (MHz)   4 UGB (MHz)
-=============== ============= ============= ============= ============ ============
-tt_1p20V_27C    37.3 + 16.6   36.2 + 25.2   35.3 + 25.5   55.2         46.5
-ss_1p08V_m20C   34.9 + 19.9   35.4 + 26.6   35.2 + 27.4   53.9         32.8
-ss_1p08V_85C    34.6 + 14.1   36.7 + 24.9   36.0 + 23.4   46.2         38.8
-ff_1p32V_85C    39.4 + 13.4   35.8 + 24.4   31.6 + 22.4   53.2         63.0
-=============== ============= ============= ============= ============ ============
-
-The short driver at 0.8 uA a square is out of triode at 0.1 V output, so the second stage gives
-13.4 to 19.9 dB at the bottom instead of 3 to 18 dB, and its halo keeps ``o1`` at 0.30 V at
-ff_1p32V_85C and 0.6 V input, 0.13 V above M4's drain. At the top ``o1`` falls to 0.27 V and
-MC4 keeps 0.11 V, so the least first stage is 31.6 dB at ff_1p32V_85C at the top, 8.4 dB short
-of 40 dB, and the second stage carries the rest there. The first stage at the bottom of the range
-(34.6 to 39.4 dB) is near the pair's own bound gmb2 / gds1 of 33.6 to 40.6 dB worked out under
-Bounds, so no mirror can give much more there. The mirror pole is
-above 4 UGB at three corners and at 0.84 times it at ff_1p32V_85C, where the phase margin is still
-70.4 degrees over the range.
-
-Systematic offset
------------------
-
-Without the degeneration the follower settled with its output 2.4 to 4.9 mV above the input on the
-schematic, and 5.06 mV above it on the extracted core at ss_1p08V_85C and 0.1 V input, where the
-frame gives no figure. We split it by cause from the closed-loop operating points of the
-``gain_budget`` bench, each effect being its current error over gmb1, in mV at the input over the
-three inputs.
-
-=============== ============= =============== ===============
-Corner          Output (mV)   M1 against M2   M4 against M3
-=============== ============= =============== ===============
-tt_1p20V_27C    2.4 to 2.9    2.1 to 2.5      0.6 to 1.1
-ss_1p08V_m20C   2.9 to 3.0    2.8 to 3.8      0.4 to 0.7
-ss_1p08V_85C    3.1 to 4.9    2.1 to 3.3      1.3 to 3.0
-ff_1p32V_85C    3.1 to 4.0    1.5 to 1.6      1.7 to 2.4
-=============== ============= =============== ===============
-
-M1 runs at a VDS about 0.2 V smaller than M2 (``s - o1`` against ``s - m``) and loses gds1 times
-that. M4 sits 4 to 11 mV higher in VDS than the diode M3 in mid-range, and its own gds of 11 to
-24 uS turns each millivolt into about 0.1 mV at the input. The source junctions act through the
-mirror. At 0.1 V input and 85 C they divert about 5.6 uA of the tail, which lowers ``m`` by about
-15 mV while ``vc`` holds ``d4``, so ``d4 - m`` grows to 29 to 36 mV.
-
-Lowering ``d4`` with wider copies put M4 in triode at ff_1p32V_85C (58.3 dB), so we left the mirror
-alone and feed ``o1`` a sixteenth of the reference unit (MX1 to MX4, four 4/1 um PMOS in series on
-``vbp``). It carries 0.22 to 0.53 uA over the corners and is off in power-down with ``vbp``. On the
-extracted core the output then settles within -0.84 to +2.38 mV of the input (``signoff sim
-signoff/follower.toml loop range wake startup frame offset`` at the four corners). The cost is
-0.33 dB of gain over the range at ss_1p08V_85C, because the lower output leaves the driver less VDS
-at 0.1 V, and 0.03 dB at 0.6 V. The record ``offset.txt`` gives every row on the schematic.
-
-Overshoot
----------
-
-In the first circuit the wake passed its final value by up to 110 mV, because the load M7 and the
-tail came up together while ``o1`` sat below the driver's threshold, so the output rose on M7's
-current alone until M1 lifted ``o1``. In the adopted circuit the wake no longer passes its final
-value at any corner. It is limited instead by ``vc``, which one 5 uA unit (MPC) charges into the
-gates of MC4 and MCR, and until ``vc`` is up the output creeps up from below.
-
-After a rising input step the adopted circuit first passed its final value by up to 127 mV at the
-typical corner (``adopted.txt``). While the output rises, the pair steers the whole tail to M2, and
-through CC the first stage asks the output to rise at about 40 uA / 1.5 pF, or 26 V/us. M7 lifts
-the 5.45 pF on ``out`` at only about 17 V/us, and its current drops by a quarter as the rising
-output couples through M7's gate to drain capacitance into ``vbp``. The loop therefore pulls ``o1``
-down until the driver is off (from 0.42 to 0.17 V). When the output reaches the input, ``o1`` must
-climb back 0.2 V on a tail that gives only 17 uA at that moment, since the wells have dragged ``s``
-up to 1.16 V and ``vg`` up by 0.33 V through the pair's gate to well capacitance. Meanwhile the
-output goes on rising on M7's current.
-
-We grew CC to 36 um square (about 1.9 pF), so that the first stage slews no faster than M7 can
-follow and ``o1`` keeps the driver on, and RZ to 33 squares (about 8.9 kohm), which puts its zero
-near the unity-gain frequency. The record ``overshoot.txt`` gives the step overshoot as 33.5 mV at
-the typical corner and under 2 mV at the other corners, the unity-gain bandwidth up from 8.19 to
-8.68 MHz, the phase margin up from 73.3 to 86.6 degrees and the least margin over the range from
-70.4 to 77.7 degrees, all on the schematic. The cost is about 12 ns of wake and start-up at
-ss_1p08V_m20C (1.354 to 1.365 us and 0.969 to 0.981 us), since the loop integrates through the
-larger CC while ``vc`` is still rising. The mirror pole now sits below four times the unity-gain
-frequency at three corners, and the phase margin rose at every corner all the same.
-
-A filter on the tail's gate, which had cut the first circuit's overshoots, did little here (127 to
-105 mV), because ``vbp`` is disturbed by M7's own drain and not by the tail.
+With en = pd = 1 the follower draws 185 nA at worst (ff_1p32V_85C), and the pair is not forward
+biased (0.034 mV at most). With en = pd = 0 it draws 104 nA at worst, but nothing holds ``vg`` and the pair's sources
+sit up to 409 mV above their wells (ss_1p08V_m20C), and up to 508 mV at the crossings. The
+datasheet's pin rule keeps the pins out of that state. The illegal bench's deck holds a 1 Tohm
+shunt on every node, which gives the undriven nodes of en = pd = 0 a defined level, so that the
+operating point converges at the slow cold corner.
 
 Layout of the input core
 ------------------------
 
-The input core is drawn by ``layout/input_core.tcl``, which Magic runs in batch mode from
-``make layout``. Every device comes from the kit's own generators. The script places them in four
-rows inside an 80 x 136 um substrate guard ring, joins them with Metal3 buses along each row and
+The input core is drawn by ``layout/input_core.tcl``, which Magic runs in batch mode from ``make
+layout``. Every device comes from the kit's own generators. The script places them in rows inside
+a substrate guard ring, 58.36 x 103.86 um in all, joins them with Metal3 buses along each row and
 Metal4 straps between the rows, and writes ``build/input_core.gds``. ``make picture`` draws
 ``doc/input_core.png`` from it.
 
 ============ ==================================================================================
 Row          Contents
 ============ ==================================================================================
-Tail         MT, eight 16/1 um fingers in one diffusion, with the dummy fingers MD5 and MD6 at
-             its ends, in a well on vdd, and MSD beside it on the ``s`` strap
-Pair         M1 and M2, two units each of four 31.25/1 um fingers in the order ABBA, each unit
-             in its own n-well island tied by its ring to inp (M1) or inn (M2), with the dummies
-             MD1 and MD2 at the ends
-Mirror       M3 and M4, two units each of two 20/2 um fingers in the order ABBA, with MD3 and MD4
-Cascode      MC4, four units of eight 20/4 um fingers, two by two
+Mirror       MP3 and MP4, two units each of two 2/0.5 um fingers in one diffusion, ABBA, with a
+             vdd dummy finger at each end
+Tail         MT, ten 16/1 um fingers in one diffusion, with a vdd dummy finger at each end
+Pair         M1 and M2, two units each of four 31.25/1 um fingers, ABBA, each unit in its own
+             n-well island tied by its ring to inp or inn, with a vdd dummy at each end. MSD, MF1
+             and MF2 stand in a column beside the row, where the ``s`` and fold buses end
+Cascode      MC1 and MC2, two units each of two 6.25/1 um hv fingers, ABBA, each unit in its own
+             substrate ring, with an hv dummy at each end
+Sinks        MN1 and MN2, three units each of two 9.6/6 um fingers in two rows, ABA over BAB, so
+             that both share a centre, with a vss dummy finger at each end of each row
 ============ ==================================================================================
 
-Every drain is an inner strip shared by two fingers, so the drain junctions on ``o1``, ``m`` and
-``d4`` are as small as in one diffusion. The extracted pair devices carry their drawn areas. Each
-device has 47.5 um2 of drain with 253 um of edge, which sets the right-half-plane zero of M2's drain
-junction to ``out``, and 66.25 um2 of source with 379 um of edge (for example ``ad=5.9375p
-pd=31.63u as=10.625p ps=63.18u`` on an outer finger). A vss bus along the bottom ties the guard
-ring, the mirror's sources and its dummies together by metal. Each NMOS unit has its own substrate
-ring. Every port is labelled on Metal3 in the top cell, and so are ``s``, ``m`` and ``d4``, which
-the benches probe.
+Every drain is an inner strip shared by two fingers, so the junctions on the fold nodes, ``o1``
+and ``m`` are as small as in one diffusion. The extracted pair devices carry their drawn areas.
+Metal2 over each strip covers only the part where its bus crosses, since Metal2 beside Metal2 down
+the whole finger put 10 fF more between each fold node and ``s``. Every port is labelled on Metal3
+in the top cell, and so are ``s``, ``f1``, ``f2`` and ``m``, which the benches probe.
 
 Our own script ``layout/rules.py`` measures two of the kit's rules on the drawn core. The farthest
-N+ point lies 10.44 um from a substrate tie, against 20 um for LU.b. The least space beside a wide
-line is 0.60 um on Metal3 against 0.24 um, and no other layer has a wide line with a neighbour
-within the rule's reach. The script fails on a missing or unreadable layout, and its tests in
-``tests/test_rules.py`` hold it to cases on both sides of each limit.
+N+ point lies 5.24 um from a substrate tie, against 20 um for LU.b. The least space beside a wide
+line is 0.60 um on Metal1 and Metal3, against 0.22 and 0.24 um, and no other layer has a wide line
+with a neighbour within the rule's reach. The run of ``signoff run signoff/input_core.toml`` on
+commit d4482a8 finds no DRC error and an LVS match.
 
-The extracted core has 820 fF of wiring (``signoff run signoff/input_core.toml``).
+The extracted core holds 428 fF of wiring and gate-edge capacitance. The nodes that set the loop's
+poles carry little of it:
 
-======= ================= =================================================================
-Net     To vss            Largest couplings
-======= ================= =================================================================
-vc      319 fF            o1 53 fF, d4 52 fF
-m       55 fF             s 18 fF, vg 12 fF
-d4      35 fF             vc 52 fF, o1 16 fF
-o1      5 fF              vc 53 fF, s 18 fF, vg 12 fF
-vg      3 fF              inp 27 fF, inn 27 fF, s 22 fF
-======= ================= =================================================================
+======= ============ ===========================================================
+Net     In all       Largest parts
+======= ============ ===========================================================
+f1      41.8 fF      vg 9.4 fF, s 8.5 fF, vss 7.9 fF, vbn 5.7 fF
+f2      40.2 fF      vg 9.3 fF, s 8.5 fF, vss 7.5 fF, vbn 5.5 fF
+o1      6.2 fF       m 1.6 fF, vdd 1.3 fF, vc 1.1 fF
+m       11.1 fF      vdd 6.7 fF, o1 1.6 fF
+s       107 fF       inn 22.7 fF, inp 22.4 fF, vg 19.2 fF
+vg      97.2 fF      inp 27.9 fF, inn 27.8 fF, s 19.2 fF
+vbn     134 fF       vss 120 fF
+======= ============ ===========================================================
 
-Most of this is gate capacitance. The kit's Magic rules give every gate its area and edge
-capacitance to bulk and to its strips, on top of what the device model holds. A single 20/4 um
-finger extracted alone shows 9.84 fF to bulk, and across MC4 that makes the 319 fF on ``vc``. It
-slows the wake at the slow cold corner by 58 ns of the 72 ns that the extracted core costs there.
+Against the schematic, the extracted core costs 1.6 to 1.8 degrees of the least phase margin over
+the range, and it adds 3.0 mV to the wake overshoot and 5.4 mV to the step overshoot (``folded.txt``
+against the sign-off).
 
 Capacitance of the input wells
 ------------------------------
 
 Magic extracts no n-well to substrate capacitance on this kit, so each input well keeps an
-estimated load in ``spice/amplifier.spice``. Each pair device is two islands of 7.46 x 33.35 um,
-498 um2 with 163.2 um of edge in all. The kit models no plain n-well junction, so we take its
-isolation box's n-well to substrate junction at zero bias (0.07013 fF/um2, 0.4713 fF/um of edge and
-0.3898 fF/um for the 14.4 um of corners of each island). That gives 34.9 + 76.9 + 11.2 = 123 fF a
-device, the largest value over the input range.
+estimated load in ``spice/amplifier.spice``. The redrawn core keeps the pair's islands: each pair
+device is two islands of 7.46 x 33.35 um, 498 um2 with 163.2 um of edge in all, read from its GDS.
+The kit models no plain n-well junction, so we take its isolation box's n-well to substrate junction
+at zero bias (0.07013 fF/um2, 0.4713 fF/um of edge and 0.3898 fF/um for the 14.4 um of corners of
+each island). That gives 34.9 + 76.9 + 11.2 = 123 fF a device, the largest value over the input
+range.
 
-The extraction holds the core's own wiring. The runs of ``vg``, ``o1`` and ``vc`` from the core's
-edge to the reference and the output stage keep their estimates of about 150 um each (30 fF), since
-no top level is drawn. The estimates cover the whole run, so the part inside the core counts twice.
+The extraction holds the core's own wiring. The runs of ``vg``, ``o1``, ``vc`` and ``vbn`` from the
+core's edge to the reference and the output stage keep their estimates of about 150 um each (30 fF),
+since no top level is drawn. The estimates cover the whole run, so the part inside the core counts
+twice.
 
 Corners and crossings
 ---------------------
 
-Every locked row runs at the four corners of the specification, and the offset at 100 samples at
-the typical corner, at 0.1 V and VDD - 0.15 V input as well (stretch rows of our own). ``make
-crossings`` runs the loop, range, wake, sleep, illegal and 1 us start-up benches once more at the
-crossings that the specification's ranges allow, with the core extracted, and writes
-``crossings/record.txt`` (generated, with its commit).
+Every locked row runs at the five corners, and the offset at 100 samples at the typical corner,
+at 0.1 V and VDD - 0.15 V input as well (stretch rows of our own). ``make crossings`` runs the loop,
+range, wake, sleep, illegal and 1 us start-up benches at the crossings that the specification's
+ranges allow beyond the five corners, with the core extracted, and writes ``crossings/record.txt``
+(generated, commit 7047e02).
 
 =================== ============ ============ ========== ========== ===========
-Crossing            Gain 0.6 V   Gain range   Stability  Wake       s - o1
+Crossing            Gain 0.6 V   Gain range   Stability  Wake       Overshoot
 =================== ============ ============ ========== ========== ===========
-ss_1p32V_m20C       62.3 dB      55.4 dB      85.1 deg   1.20 us    0.239 V
-ff_1p08V_85C        59.7 dB      52.5 dB      79.3 deg   0.71 us    0.334 V
-ff_1p08V_m20C       60.0 dB      52.5 dB      85.2 deg   0.91 us    0.246 V
-sf_1p08V_85C        61.4 dB      51.6 dB      83.3 deg   0.88 us    0.281 V
-fs_1p08V_85C        60.5 dB      51.8 dB      87.3 deg   0.90 us    0.313 V
-ss_1p08V_m20C_bcs   61.0 dB      53.5 dB      88.2 deg   1.28 us    0.206 V
-ff_1p32V_85C_wcs    60.4 dB      53.3 dB      79.9 deg   0.73 us    0.340 V
+ss_1p32V_m20C       79.2 dB      68.0 dB      81.0 deg   0.87 us    9.4 mV
+ff_1p08V_m20C       73.5 dB      64.4 dB      73.4 deg   0.62 us    12.1 mV
+sf_1p08V_85C        73.2 dB      58.2 dB      75.6 deg   0.59 us    1.9 mV
+fs_1p08V_85C        73.4 dB      58.6 dB      76.4 deg   0.59 us    4.3 mV
+ss_1p08V_m20C_bcs   77.9 dB      69.0 dB      68.6 deg   0.86 us    18.2 mV
+ff_1p32V_85C_wcs    73.5 dB      57.0 dB      81.5 deg   0.56 us    0.1 mV
 =================== ============ ============ ========== ========== ===========
 
-Every crossing starts, wakes within 0.71 to 1.28 us and starts up from a 1 us ramp within
-0.91 us, and the power-down current is at most 118.3 nA. The gain at 0.6 V falls under 60 dB in the two fast corners at 1.08 V (59.69 and
-59.96 dB). There the driver's VGS is lowest and leaves MC4 at its VDS,sat, as at ff_1p32V_85C,
-where the row holds by 0.14 dB. This stands in the pending list. With en = pd = 0 the pair's sources
-sit up to 526 mV above their wells (ff_1p08V_m20C).
+The wake and its overshoot are the worst over the three inputs. Every crossing meets the targets
+of 60 dB at 0.6 V and 50 dB over the range with 13 and 7 dB to spare, starts up from a 1 us ramp
+within 0.29 us, and draws at most 124.1 nA in power-down. The least phase margin over the range
+leaves the band of 60 to 80 degrees at ss_1p32V_m20C and ff_1p32V_85C_wcs (81.0 and 81.5 degrees),
+and the wake overshoots by up to 18.2 mV at the
+cold crossings.
 
 Noise
 -----
 
-The input-referred noise at 100 kHz is 54.9 nV/rtHz at the typical corner (sign-off of commit
-46a53c3), against the stretch goal of 40 nV/rtHz. In the first circuit, with its degenerated
-mirror, it was 50.4 nV/rtHz, of which M1 and M2 gave 43 % each. The pair's shot noise alone,
-2qI at 20 uA a device over a gmb of about 120 uS, is about 30 nV/rtHz, and the undegenerated mirror
-now adds about as much again. Only more pair current would lower it, and the supply budget has no
-room for that.
+The input-referred noise at 100 kHz is 69.8 nV/rtHz at the typical corner (sign-off of commit
+d4482a8), against the stretch goal of 40 nV/rtHz. The model splits it by device: the pair gives
+49 % of the power (34.4 nV/rtHz a device), the mirror 37 % (30 nV/rtHz a device), mostly flicker
+noise, since its devices are 0.5 um long, and the sinks 15 % (19 nV/rtHz a device). The mirror of
+12/0.75 um gives 63.7 nV/rtHz on the schematic (``folded_mirror.txt``) and costs wake overshoot.
+The pair's shot noise alone, 2qI over gmb1, is about 25 nV/rtHz a device and 35 nV/rtHz for both,
+so the goal leaves almost nothing for the rest and needs more pair current than the supply budget
+holds.
 
 Model
 -----
 
-The Python model in ``model/`` is the two-stage small-signal model of the follower with one more
-node. The first stage drives ``o1`` with
+The Python model in ``model/`` is the small-signal model of the follower with the folded first
+stage. The first stage drives ``o1`` with
 
 .. code::
 
-    Gm(s) = gmb1/2 + (gmb1/2 - s Cdb2) / (1 + s/wm)
+    Gm(s) = [gmb1/2 + (gmb1/2 - s Cdb2) / (1 + s/wm)] / (1 + s/wf)
 
-since the half of the signal that M1 carries arrives at once, while M2's half waits for the mirror
-pole ``wm``, and M2's drain junction (its well is ``out``, its drain the mirror diode) feeds the
-mirror with the opposite sign. ``o1`` carries G1 and C1, the Miller network is CC in series with RZ,
-and the driver sinks gm6 from ``out``, which carries G2 and C2 with the sample capacitor. The
-fourth node is ``vbp``. M7's gate-drain capacitance moves ``vbp`` with the output, and ``vbp`` sets
-both the load's current and the tail's, so the load follows the output a little and the tail
-current reaches ``o1`` through the mirror's delay. The loop is broken between ``out`` and ``inn``
-and its two injections are combined as in the loop bench. The gain is the product of the stage
-gains gmb1/G1 and gm6/G2.
+since the half of the signal that M1 carries reaches ``o1`` through its cascode at once, while
+M2's half waits for the mirror pole ``wm``, and M2's drain junction (its well is ``out``) feeds
+the mirror with the opposite sign. Both halves pass a fold node, whose pole ``wf`` is the
+cascode's gm over the node's capacitance. ``o1`` carries G1 and C1, the Miller network is CC in
+series with RZ, and the driver sources gm6 into ``out``, which carries G2 and C2 with the sample
+capacitor. The model's other nodes are ``inn`` and ``vbo``. M7's gate-drain capacitance moves
+``vbo`` with the output, and the load's current follows it a little. The loop is broken between ``out`` and ``inn`` and its
+two injections are combined as in the loop bench. The gain is the product of the stage gains
+gmb1/G1 and gm6/G2.
 
 The ``model`` bench of ``signoff/follower.toml`` takes every parameter from two block runs at the
 same corner, on the same netlists as the other benches (the core extracted).
 ``benches/blocks/operating.sp`` runs the three blocks with the wire from the core's ``o1`` to the
-output stage's ``o1`` cut and every signal port held by a source. It finds the ``o1`` at which the
-output stage sinks exactly its load's current, then the ``inn`` at which the core takes what the
-output stage gives ``o1``, which is the systematic offset. It also saves every device's gm and
-current and the noise current of each block at 100 kHz. ``benches/blocks/ports.sp`` holds the
-blocks at those levels, with ``vbp`` cut between the reference and the blocks it biases, and drives
-each of the seven ports in turn. The admittances between the joined ports give the model's
-parameters. Conductances are read at 1 kHz and capacitances at the model's own unity-gain
-frequency. The reading starts at 1 MHz and follows the crossing until it moves by less than 1 %,
-which takes two or three readings. The mirror pole and Cdb2 are fitted to the first stage's
-transconductance at that frequency. The wire loads come from ``spice/amplifier.spice`` and the
-load on ``out`` from ``benches/loop.sp``, so the model sees what the loop bench sees. The bench then
-runs the loop and noise benches' decks on the whole follower at the corner and prints both.
+output stage's ``o1`` cut and every signal port held by a source, finds the ``o1`` at which the
+output stage carries its load's current and the ``inn`` at which the core gives it, and saves
+every device's gm and current and each block's noise current at 100 kHz.
+``benches/blocks/ports.sp`` holds the blocks at those levels, with ``vbo`` cut between the reference
+and the output stage, and drives each port in turn. Conductances are read at 1 kHz and
+capacitances near the model's own unity-gain frequency. The mirror pole, the fold pole and Cdb2
+are fitted to the first stage's transconductance from 20 to 100 MHz by Levy's linear least squares.
+The bench then runs the loop and noise benches' decks on the whole follower at the corner and
+prints both.
 
 The offset is the root sum of each device's threshold and current-factor mismatch, with the kit's
-figures for the lv devices (2.2 and 3.9 mV um for the threshold of the p and n devices), each
-referred to the input by its gm or current over gmb1. The noise is the sum over the devices of
-each block's short-circuit noise current, the first stage's over |Gm| and the output stage's over
-the driver and the load on ``o1``.
+figures for the lv devices, each referred to the input by its gm or current over gmb1. The noise is
+the sum over the devices of each block's short-circuit noise current, the first stage's over ``|Gm|``
+and the output stage's over the driver and the load on ``o1``.
 
 The table gives the model against the transistors from the model bench in the sign-off of commit
-9fcae5a (input core extracted, reference and output stage as schematics). The row
-model_ugb allows 15 %, and we aimed at 5 %.
+d4482a8 (input core extracted, reference and output stage as schematics). The row model_ugb
+allows 15 %, and we aimed at 5 %.
 
-==============  ============  ============  =========  ==============  ============  =============
-Corner          Gain (dB)     UGB (MHz)     Error      PM (deg)        Noise (nV)    Offset (mV)
-==============  ============  ============  =========  ==============  ============  =============
-tt_1p20V_27C    61.26 / 61.26 13.28 / 13.81 3.8 %      100.7 / 96.5    54.6 / 54.9   1.83
-ss_1p08V_m20C   61.91 / 61.91 8.38 / 8.58   2.3 %      105.4 / 103.6   57.6 / 57.8   1.98
-ss_1p08V_85C    61.51 / 61.50 11.11 / 11.61 4.2 %      103.7 / 100.1   59.3 / 59.6   1.65
-ff_1p32V_85C    60.15 / 60.14 19.23 / 19.53 1.6 %      91.7 / 85.2     50.8 / 51.0   1.60
-==============  ============  ============  =========  ==============  ============  =============
+=============  =============  =============  ======  ===========  ===========  ===========
+Corner         Gain (dB)      UGB (MHz)      Error   PM (deg)     Noise (nV)   Offset (mV)
+=============  =============  =============  ======  ===========  ===========  ===========
+tt_1p20V_27C   75.34 / 75.33  12.15 / 12.16  0.03 %  82.8 / 82.2  69.7 / 69.8  1.71
+ss_1p08V_m20C  78.55 / 78.54  8.19 / 8.20    0.12 %  82.5 / 82.0  67.4 / 67.6  1.70
+ss_1p08V_85C   75.18 / 75.17  10.26 / 10.26  0.04 %  84.6 / 84.1  75.7 / 75.8  1.59
+ff_1p32V_85C   73.10 / 73.05  19.37 / 19.33  0.19 %  79.4 / 78.4  66.2 / 66.3  1.54
+ff_1p08V_85C   71.41 / 71.36  16.67 / 16.66  0.10 %  78.6 / 77.8  69.0 / 69.1  1.59
+=============  =============  =============  ======  ===========  ===========  ===========
 
-Each pair is the model, then the transistors. The offset sigma of the model at the typical corner,
-1.83 mV, compares with 1.93 mV from the 100 samples of row offset_sigma. M3 and M4 give 1.17 mV
-each and M1 and M2 0.55 mV each, so the undegenerated mirror sets the offset, as it sets half the
-noise. At the typical corner the model puts the dominant pole at 8.7 kHz, the second pole at 55
-MHz, the zero of RZ at -10.8 MHz (left half plane), the mirror pole at 21 MHz and Cdb2 at 264 fF.
-The mirror's lead outweighs the junction, so the first stage's single zero lies at -97 MHz, in the
-left half plane. The phase margin of the model is 2 to 6 degrees high, mostly because the
-couplings through ``vbp`` are taken as a conductance and a capacitance.
+Each pair is the model, then the transistors. The model's phase margin is 0.4 to 1.0 degrees high.
+At the typical corner it puts the dominant pole at 2.0 kHz, the second pole at 39.5 MHz, the zero of
+RZ at -22.8 MHz (left half plane), the fold pole at 81 MHz, the mirror pole at 235 MHz and Cdb2 at
+111 fF, with CC at 1.565 pF and RZ at 5.09 kohm.
 
 The model's phase margin is held to the specification's 55 degrees as a row of our own,
-model_phase_margin. The fault ``small_miller_cap`` draws CC at 12 x 12 um, a ninth of its area.
-In the fault runs of the same sign-off the transistors then cross unity at 20 to 28 MHz with 3.9
-to 7.9 degrees of margin over the four corners, and the model at 21 to 30 MHz with 9.2 to 13.8
-degrees, so both phase_margin and model_phase_margin fail.
+model_phase_margin. The fault ``small_miller_cap`` draws CC at 10.7 x 10.7 um, a ninth of its area.
+In the fault runs of the same sign-off the transistors then give a phase margin of -13.2 to -6.2
+degrees over the five corners and the model -11.3 to -5.0 degrees, so both phase_margin and
+model_phase_margin fail.
 
 Failures met on the way
 -----------------------
@@ -815,3 +586,60 @@ The first reading above the range of the fit
     Starting the readings at gmb1/(2 pi CC), 90 MHz under the Miller fault, the first stage fitted
     no mirror pole there and the bench stopped. The readings now start at 1 MHz.
 
+
+The failures below were met while the folded stage was built, in prototype runs of our own at the
+five corners that were not kept, unless a record is named.
+
+lv cascodes leaked 1.3 uA from o1 in power-down
+    The first cascodes were lv NMOS devices. At ff_1p32V_85C an lv NMOS conducts at a VGS of about
+    0.06 V, so with ``vc`` pulled low the cascodes still passed 1.3 uA from ``o1`` into the held
+    fold nodes. hv cascodes leak nothing at VGS = 0, and they have more gm/gds.
+
+The driver drew 7.4 uA with en = pd = 1
+    MO holds ``o1`` at vdd on en only, so with both pins high ``o1`` floated and the driver
+    conducted at the slow corner. MOA, on the switched supply ``va``, now holds ``o1`` at vdd whenever
+    pd is high.
+
+530 nA with en = pd = 0
+    With the replica's RR and the cascode bias's RX both returned to vss, the state en = pd = 0
+    opened a path through MNS. RR now returns to ``vsr``, the replica's own foot, and RX to vss,
+    which also keeps ``vc`` from floating up to 1.3 V in that state.
+
+Sinks out of saturation at the slow cold corner
+    RX of 52 um put ``x``, and so the fold nodes, at 0.117 V at ss_1p08V_m20C, under the sinks'
+    VDS,sat. RX is 88 um.
+
+Phase margin down to 55 degrees with 50/2 um cascodes
+    The first hv cascodes, 50/2 um, put about 0.45 pF of gate on each fold node, whose pole then
+    fell near the unity-gain frequency. At 25/1 um the fold pole is at 81 MHz at the typical corner.
+
+Bandwidth down to 5.5 MHz at the slow cold corner
+    Lowering ``s`` cut the pair's forward bias and with it gmb, so the unity-gain frequency fell to
+    5.5 MHz at ss_1p08V_m20C. The tail grew from 40 to 50 uA and CC shrank to 32 um square.
+
+Offset sigma of 1.91 mV with 4 um sinks
+    Sinks of 57.6/4 um gave 1.91 mV with the core extracted. At 6 um they give 1.71 mV.
+
+Overshoot from the fold nodes
+    While the output slews, one fold node rises to ``s`` and has to fall back before the mirror
+    recovers (see Wake and large steps). A larger CC with a smaller RZ, a clamp between f1 and f2,
+    and more or less current in the ``vbn`` and ``vbo`` diodes each gave no gain or made it worse.
+    Mirrors of 8/0.5, 12/0.75 and 16/1 um trade offset and noise against the wake. In those runs
+    they gave 1.71, 1.45 and 1.35 mV of offset and 9.9, 14.2 and 20.5 mV of wake overshoot, and the
+    12/0.75 um mirror 63.5 nV/rtHz of noise against 69. We kept 8/0.5 um. The records ``folded_mirror.txt``, ``folded_cascode.txt`` and
+    ``folded_clamp.txt`` keep three of these variants.
+
+No operating point in the illegal state at the slow cold corner
+    With en = pd = 0 several nodes have no driver, and ngspice found no operating point at
+    ss_1p08V_m20C. The illegal bench's deck now adds a 1 Tohm shunt to every node.
+
+The first drawn core cost 2.8 degrees
+    The first layout of the folded core put 60 fF of wiring on each fold node, and the least phase
+    margin over the range fell by 2.2 to 2.8 degrees against the schematic. Metal2 now covers each
+    strip only where its bus crosses, and the fold buses are shorter, which leaves 41.8 and 40.2 fF.
+
+Warnings of rppd vmax in the logs
+    Some runs print groups of twelve warnings that an rppd resistor exceeds its vmax. The kit sets
+    no vmax, so the model's default of 9.9e9 V applies, and the groups appear only in analyses whose
+    direct Newton iteration failed before dynamic gmin stepping, on iterates that diverged. The
+    operating points that converged are real, and no figure comes from a diverged iterate.
