@@ -237,9 +237,9 @@ Power-down
 With pd = 1 and en = 0 the reference and its start-up branch carry no current, ``vbp`` is pulled to
 vdd, ``vg``, ``vbn``, ``vc`` and ``vbo`` to vss and ``o1`` to vdd, and an NMOS switch holds ``out``
 at vss. The only current from vdd is leakage. The pair's sources and drains are held at vss, so
-neither pair device is forward biased against its well whatever the input. The output level, supply current and forward bias below come from the
-sleep bench at 0.6 V input. The specification's limit of 300 nA on the power-down current holds at
-ff_1p32V_85C (row powerdown_current above).
+neither pair device is forward biased against its well whatever the input. The output level, supply
+current and forward bias below come from the sleep bench at 0.6 V input. The specification's limit
+of 300 nA on the power-down current holds at ff_1p32V_85C (row powerdown_current above).
 
 Illegal pin states
 ~~~~~~~~~~~~~~~~~~

@@ -70,9 +70,9 @@ more across it.
 Reference
 ~~~~~~~~~
 
-The constant-gm core is unchanged: MPA and MPB (two 16/1 um units each, 10 uA), MN1 and MN2 (8 to 1),
-R1 (rppd 1/40 um, 10.4 kohm), the start-up branch (MS1 to MS3) and the switches on en and pd. Each
-bias below is a branch of whole reference units into a copy of the devices that it biases.
+The constant-gm core is unchanged: MPA and MPB (two 16/1 um units each, 10 uA), MN1 and MN2 (8 to
+1), R1 (rppd 1/40 um, 10.4 kohm), the start-up branch (MS1 to MS3) and the switches on en and pd.
+Each bias below is a branch of whole reference units into a copy of the devices that it biases.
 
 ============= ======================== =================================================================
 Device        Size                     Reason
@@ -200,9 +200,9 @@ Bulk transconductance
 The plan assumed gmb/gm of 0.13. The project's bench ``bulk_factor`` reads gm and gmb of M1 at its
 operating point in the closed-loop follower. In the first circuit the ratio was 0.20 to 0.49 over
 the range and the corners, highest at 0.1 V, because ``s`` sat 0.2 to 0.6 V above the wells and
-forward biased them. In
-the folded stage ``s`` sits lower, and the least ratio over the range is 0.190 to 0.214 at the five
-corners (sign-off of commit d4482a8). The gmb of a pair device at 0.6 V is 101 to 175 uS for 25 uA.
+forward biased them. In the folded stage ``s`` sits lower, and the least ratio over the range is
+0.190 to 0.214 at the five corners (sign-off of commit d4482a8). The gmb of a pair device at 0.6 V
+is 101 to 175 uS for 25 uA.
 
 Offset
 ------
@@ -229,24 +229,24 @@ the output slews from vss to the input. The wake takes 0.40 to 0.999 us over the
 three inputs, longest at ss_1p08V_m20C and the top of the range. The startup bench gives 0.334 us
 at worst on its 1 us supply ramp.
 
-While the output slews up, the pair steers the whole 50 uA tail into f2, whose sink takes only
-30 uA, so f2 rises towards ``s``, MC2 turns off and the mirror loses its current. When the output
+While the output slews up, the pair steers the whole 50 uA tail into f2, whose sink takes only 30
+uA, so f2 rises towards ``s``, MC2 turns off and the mirror loses its current. When the output
 reaches the input, f2 must fall back before the mirror and then ``o1`` recover, and the output
-passes its final value meanwhile. The review found ``vbn`` settling about 100 ns after ``vbp`` at the
-cold corners as well (W1 of the design review). With the core extracted the wake overshoots by 10.44 mV at ss_1p08V_m20C and 0.6 V, and
-by 18.2 mV at the crossing ss_1p08V_m20C_bcs, whose best-case capacitors leave the loop 68.6
-degrees of phase margin. A falling step turns the
-same over onto f1 and overshoots by 10.87 mV at ff_1p08V_85C. At the fast hot corners the output
-falls back by up to 5.8 mV after its first pass of the final value during the wake (row wake_fall).
+passes its final value meanwhile. The review found ``vbn`` settling about 100 ns after ``vbp`` at
+the cold corners as well (W1 of the design review). With the core extracted the wake overshoots by
+10.44 mV at ss_1p08V_m20C and 0.6 V, and by 18.2 mV at the crossing ss_1p08V_m20C_bcs, whose
+best-case capacitors leave the loop 68.6 degrees of phase margin. A falling step turns the same over
+onto f1 and overshoots by 10.87 mV at ff_1p08V_85C. At the fast hot corners the output falls back by
+up to 5.8 mV after its first pass of the final value during the wake (row wake_fall).
 
 ``vg`` carries CG, about 6 pF. A full-range step couples the pair's gate to its wells, and the tail
 keeps at least 0.101 V past its VDS,sat through every step of the frame at every corner (row
 tail_headroom), against the first circuit's tail, which dropped out.
 
 We recorded three variants for these rows (Margin candidates). A longer mirror and wider cascodes
-each put more capacitance where the recovery is slowest and overshoot more. Clamps from the fold
-nodes to vss remove the fall but raise the step overshoot. The adopted circuit is the best of the
-four on the overshoots, and the misses stand in ``signoff/pending``.
+each slow a node of the recovery (the mirror's gate, the fold nodes) and overshoot more. Clamps from
+the fold nodes to vss remove the fall but raise the step overshoot. The adopted circuit is the best
+of the four on the overshoots, and the misses stand in ``signoff/pending``.
 
 Power-down and pin states
 -------------------------
@@ -260,11 +260,11 @@ input (row powerdown_forward_bias). The hv cascodes were chosen for this state (
 the way).
 
 With en = pd = 1 the follower draws 185 nA at worst (ff_1p32V_85C), and the pair is not forward
-biased (0.034 mV at most). With en = pd = 0 it draws 104 nA at worst, but nothing holds ``vg`` and the pair's sources
-sit up to 409 mV above their wells (ss_1p08V_m20C), and up to 508 mV at the crossings. The
-datasheet's pin rule keeps the pins out of that state. The illegal bench's deck holds a 1 Tohm
-shunt on every node, which gives the undriven nodes of en = pd = 0 a defined level, so that the
-operating point converges at the slow cold corner.
+biased (0.034 mV at most). With en = pd = 0 it draws 104 nA at worst, but nothing holds ``vg`` and
+the pair's sources sit up to 409 mV above their wells (ss_1p08V_m20C), and up to 508 mV at the
+crossings. The datasheet's pin rule keeps the pins out of that state. The illegal bench's deck holds
+a 1 Tohm shunt on every node, which gives the undriven nodes of en = pd = 0 a defined level, so that
+the operating point converges at the slow cold corner.
 
 Layout of the input core
 ------------------------
@@ -386,14 +386,14 @@ stage. The first stage drives ``o1`` with
 
     Gm(s) = [gmb1/2 + (gmb1/2 - s Cdb2) / (1 + s/wm)] / (1 + s/wf)
 
-since the half of the signal that M1 carries reaches ``o1`` through its cascode at once, while
-M2's half waits for the mirror pole ``wm``, and M2's drain junction (its well is ``out``) feeds
-the mirror with the opposite sign. Both halves pass a fold node, whose pole ``wf`` is the
-cascode's gm over the node's capacitance. ``o1`` carries G1 and C1, the Miller network is CC in
-series with RZ, and the driver sources gm6 into ``out``, which carries G2 and C2 with the sample
-capacitor. The model's other nodes are ``inn`` and ``vbo``. M7's gate-drain capacitance moves
-``vbo`` with the output, and the load's current follows it a little. The loop is broken between ``out`` and ``inn`` and its
-two injections are combined as in the loop bench. The gain is the product of the stage gains
+since the half of the signal that M1 carries reaches ``o1`` through its cascode at once, while M2's
+half waits for the mirror pole ``wm``, and M2's drain junction (its well is ``out``) feeds the
+mirror with the opposite sign. Both halves pass a fold node, whose pole ``wf`` is the cascode's gm
+over the node's capacitance. ``o1`` carries G1 and C1, the Miller network is CC in series with RZ,
+and the driver sources gm6 into ``out``, which carries G2 and C2 with the sample capacitor. The
+model's other nodes are ``inn`` and ``vbo``. M7's gate-drain capacitance moves ``vbo`` with the
+output, and the load's current follows it a little. The loop is broken between ``out`` and ``inn``
+and its two injections are combined as in the loop bench. The gain is the product of the stage gains
 gmb1/G1 and gm6/G2.
 
 The ``model`` bench of ``signoff/follower.toml`` takes every parameter from two block runs at the
@@ -411,8 +411,8 @@ prints both.
 
 The offset is the root sum of each device's threshold and current-factor mismatch, with the kit's
 figures for the lv devices, each referred to the input by its gm or current over gmb1. The noise is
-the sum over the devices of each block's short-circuit noise current, the first stage's over ``|Gm|``
-and the output stage's over the driver and the load on ``o1``.
+the sum over the devices of each block's short-circuit noise current, the first stage's over
+``|Gm|`` and the output stage's over the driver and the load on ``o1``.
 
 The table gives the model against the transistors from the model bench in the sign-off of commit
 d4482a8 (input core extracted, reference and output stage as schematics). The row model_ugb
@@ -444,10 +444,10 @@ Failures met on the way
 
 vg collapsed to 33 mV
     This and the next failure were seen in our early sizing runs, a sweep of our own over the four
-    corners that was not kept. The first replica used a one-finger 24 um PMOS to copy the 16 um fingers of the reference diode,
-    and it gave 2.5 times less current than its width promised. The sink of the replica then took
-    more than the replica could pass, and ``vg`` fell to ground. We now build every PMOS copy from
-    whole 16/1 um fingers and give the replica 15 uA in and 5 uA out.
+    corners that was not kept. The first replica used a one-finger 24 um PMOS to copy the 16 um
+    fingers of the reference diode, and it gave 2.5 times less current than its width promised. The
+    sink of the replica then took more than the replica could pass, and ``vg`` fell to ground. We
+    now build every PMOS copy from whole 16/1 um fingers and give the replica 15 uA in and 5 uA out.
 
 Phase margin down to 33 degrees at the fast hot corner
     With a 1 pF Miller capacitor and a 2.6 kohm nulling resistor the unity-gain frequency reached
@@ -475,15 +475,15 @@ s - o1 of 0.199 V at the slow cold corner
 
 The output sat 5 mV above a 0.1 V input at 85 C
     At 85 C the forward-biased pair draws up to 3.5 uA from the input, which drops 3.5 mV across the
-    bench's 1 kohm source. The frame bench compared the output with the source, not with the pin, and
-    gave no figure at ff_1p32V_85C. It now compares with the pin voltage of the enabled operating
-    point. The output is within 3.3 mV of the input at every level and corner.
+    bench's 1 kohm source. The frame bench compared the output with the source, not with the pin,
+    and gave no figure at ff_1p32V_85C. It now compares with the pin voltage of the enabled
+    operating point. The output is within 3.3 mV of the input at every level and corner.
 
 Driver width
     The driver's VGS must match the mirror diode's voltage, or the mirror output leaves saturation
     and the output moves off the input. In our sizing sweep a 70 um driver left the output 5.1 mV
-    below the input at the top of the range at ff_1p32V_85C. At 60 um the signoff run gives 3.3 mV at
-    worst, with 2 dB more gain at 0.6 V and 1 dB less at the range ends.
+    below the input at the top of the range at ff_1p32V_85C. At 60 um the signoff run gives 3.3 mV
+    at worst, with 2 dB more gain at 0.6 V and 1 dB less at the range ends.
 
 Metal3 enclosure and area at the bus ends
     The tail's bus for ``s`` and the vbp bus ended at their last via, and the straps to the pair
@@ -597,8 +597,8 @@ lv cascodes leaked 1.3 uA from o1 in power-down
 
 The driver drew 7.4 uA with en = pd = 1
     MO holds ``o1`` at vdd on en only, so with both pins high ``o1`` floated and the driver
-    conducted at the slow corner. MOA, on the switched supply ``va``, now holds ``o1`` at vdd whenever
-    pd is high.
+    conducted at the slow corner. MOA, on the switched supply ``va``, now holds ``o1`` at vdd
+    whenever pd is high.
 
 530 nA with en = pd = 0
     With the replica's RR and the cascode bias's RX both returned to vss, the state en = pd = 0
@@ -626,8 +626,9 @@ Overshoot from the fold nodes
     and more or less current in the ``vbn`` and ``vbo`` diodes each gave no gain or made it worse.
     Mirrors of 8/0.5, 12/0.75 and 16/1 um trade offset and noise against the wake. In those runs
     they gave 1.71, 1.45 and 1.35 mV of offset and 9.9, 14.2 and 20.5 mV of wake overshoot, and the
-    12/0.75 um mirror 63.5 nV/rtHz of noise against 69. We kept 8/0.5 um. The records ``folded_mirror.txt``, ``folded_cascode.txt`` and
-    ``folded_clamp.txt`` keep three of these variants.
+    12/0.75 um mirror 63.5 nV/rtHz of noise against 69. We kept 8/0.5 um. The records
+    ``folded_mirror.txt``, ``folded_cascode.txt`` and ``folded_clamp.txt`` keep three of these
+    variants.
 
 No operating point in the illegal state at the slow cold corner
     With en = pd = 0 several nodes have no driver, and ngspice found no operating point at
