@@ -172,7 +172,7 @@ def test_noise_split_by_device():
 def test_noise_keeps_the_reference_apart(tmp_path):
     # the reference's MN1 must not add to the core's MN1
     shutil.copy(CASES / "noise" / "cells.spice", tmp_path / "cells.spice")
-    shutil.copy(CASES / "noise" / "noise.raw", tmp_path / "noise.raw")
+    shutil.copy(CASES / "noise" / "noise_spectrum.txt", tmp_path / "noise.raw")
     power = blocks.noise(tmp_path, "noise.raw")
     assert power["MN1"] == pytest.approx(2e-12 ** 2)
     assert power["bias.MN1"] == pytest.approx(3e-12 ** 2)
