@@ -24,6 +24,35 @@ def rail(pins, pin, y):
     sh.wire(pins[pin], (pins[pin][0], y))
 
 
+def bias_source(name, x, w, ng, note):
+    """Whole reference units from vdd on vbp, feeding one bias branch."""
+    device = sh.mos("p", name, x, -1020, w, "1u", ng, note=note, note_at=(x + 40, -980))
+    rail(device, "s", top)
+    body(device)
+    sh.label("vbp", *device["g"])
+    return device
+
+
+def bias_diode(source, kind, name, x, w, l, ng, note):
+    """Diode-connected copy of the devices that the branch biases, under its source."""
+    diode = sh.mos(kind, name, x, -600, w, l, ng, note=note, note_at=(x + 40, -540))
+    sh.wire(source["d"], diode["d"])
+    sh.wire(diode["g"], (x - 20, -660), (x + 20, -660))
+    rail(diode, "s", 0)
+    body(diode)
+
+
+def hold_and_port(name, x, net, note):
+    """The branch's hold to vss on pd, and its output port on the branch's drain."""
+    hold = sh.mos("n", name, x + 240, -560, "1u", "0.13u", 1, note=note, note_at=(x + 280, -500))
+    rail(hold, "s", 0)
+    body(hold)
+    sh.label("pd", *hold["g"])
+    sh.wire((x + 20, -860), (x + 360, -860))
+    rail(hold, "d", -860)
+    sh.port("opin", net, x + 360, -860)
+
+
 # rails
 sh.wire((100, top), (right, top))
 sh.wire((100, 0), (right, 0))
@@ -143,10 +172,7 @@ sh.wire((1700, -680), (2340, -680))
 sh.port("opin", "vg", 2340, -680)
 
 # cascode bias vc
-mpc = sh.mos("p", "MPC", 2440, -1020, "32u", "1u", 2, note="Two units, 10 uA", note_at=(2480, -980))
-rail(mpc, "s", top)
-body(mpc)
-sh.label("vbp", *mpc["g"])
+mpc = bias_source("MPC", 2440, "32u", 2, "Two units, 10 uA")
 mcb = sh.mos("nh", "MCB", 2440, -700, "50u", "1u", 2, note="A cascode at their density,\nso the fold nodes sit at x", note_at=(2480, -640))
 sh.wire(mpc["d"], mcb["d"])
 sh.wire(mcb["g"], (2420, -760), (2460, -760))
@@ -155,48 +181,16 @@ rx = sh.res("RX", 2460, -440, "88u", note="x near 0.23 V at tt,\nthe sinks' VDS"
 sh.wire(mcb["s"], rx["p"])
 sh.label("x", 2460, -560, 0, 0, "lab_wire")
 rail(rx, "m", 0)
-mpv = sh.mos("n", "MPV", 2680, -560, "1u", "0.13u", 1, note="Turns the hv cascodes\noff in power-down", note_at=(2720, -500))
-rail(mpv, "s", 0)
-body(mpv)
-sh.label("pd", *mpv["g"])
-sh.wire((2460, -860), (2800, -860))
-rail(mpv, "d", -860)
-sh.port("opin", "vc", 2800, -860)
+hold_and_port("MPV", 2440, "vc", "Turns the hv cascodes\noff in power-down")
 
 # sink bias vbn
-mpn = sh.mos("p", "MPN", 2940, -1020, "48u", "1u", 3, note="Three units, 15 uA, which\ncharge the sinks at wake", note_at=(2980, -980))
-rail(mpn, "s", top)
-body(mpn)
-sh.label("vbp", *mpn["g"])
-mnb = sh.mos("n", "MNB", 2940, -600, "28.8u", "6u", 3, note="Three 9.6/6 um fingers,\nsix-finger sinks at 30 uA", note_at=(2980, -540))
-sh.wire(mpn["d"], mnb["d"])
-sh.wire(mnb["g"], (2920, -660), (2960, -660))
-rail(mnb, "s", 0)
-body(mnb)
-mpw = sh.mos("n", "MPW", 3180, -560, "1u", "0.13u", 1, note="Holds vbn low on pd", note_at=(3220, -500))
-rail(mpw, "s", 0)
-body(mpw)
-sh.label("pd", *mpw["g"])
-sh.wire((2960, -860), (3300, -860))
-rail(mpw, "d", -860)
-sh.port("opin", "vbn", 3300, -860)
+mpn = bias_source("MPN", 2940, "48u", 3, "Three units, 15 uA, which\ncharge the sinks at wake")
+bias_diode(mpn, "n", "MNB", 2940, "28.8u", "6u", 3, "Three 9.6/6 um fingers,\nsix-finger sinks at 30 uA")
+hold_and_port("MPW", 2940, "vbn", "Holds vbn low on pd")
 
 # load bias vbo
-mpo = sh.mos("p", "MPO", 3440, -1020, "32u", "1u", 2, note="Two units, 10 uA", note_at=(3480, -980))
-rail(mpo, "s", top)
-body(mpo)
-sh.label("vbp", *mpo["g"])
-mob = sh.mos("nh", "MOB", 3440, -600, "32u", "1u", 2, note="Two 16/1 um fingers of the\n18-finger load, 90 uA", note_at=(3480, -540))
-sh.wire(mpo["d"], mob["d"])
-sh.wire(mob["g"], (3420, -660), (3460, -660))
-rail(mob, "s", 0)
-body(mob)
-mpx = sh.mos("n", "MPX", 3680, -560, "1u", "0.13u", 1, note="Holds vbo low on pd", note_at=(3720, -500))
-rail(mpx, "s", 0)
-body(mpx)
-sh.label("pd", *mpx["g"])
-sh.wire((3460, -860), (3800, -860))
-rail(mpx, "d", -860)
-sh.port("opin", "vbo", 3800, -860)
+mpo = bias_source("MPO", 3440, "32u", 2, "Two units, 10 uA")
+bias_diode(mpo, "nh", "MOB", 3440, "32u", "1u", 2, "Two 16/1 um fingers of the\n18-finger load, 90 uA")
+hold_and_port("MPX", 3440, "vbo", "Holds vbo low on pd")
 
 sh.write(out, ["vdd", "vss", "en", "pd", "vbp", "vg", "vbn", "vc", "vbo", "va"])

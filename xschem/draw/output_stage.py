@@ -50,17 +50,14 @@ sh.wire(mh["g"], (1280, -130))
 sh.port("ipin", "pd", 1280, -130)
 
 # holds of o1 at vdd
-mo = sh.mos("p", "MO", 300, -780, "1u", "0.13u", 1, note="Holds o1 at vdd, driver off,\nwhile en = 0", note_at=(340, -740))
-sh.wire(mo["s"], (320, top))
-body(mo)
-sh.wire(mo["g"], (200, -780))
-sh.port("ipin", "en", 200, -780)
-sh.wire(mo["d"], (320, -640))
-moa = sh.mos("p", "MOA", 640, -780, "1u", "0.13u", 1, note="Holds o1 at vdd while pd = 1,\nwhen the head switch leaves va low", note_at=(680, -740))
-sh.wire(moa["s"], (660, top))
-body(moa)
-sh.wire(moa["g"], (540, -780))
-sh.port("ipin", "va", 540, -780)
-sh.wire(moa["d"], (660, -640))
+holds = [("MO", 300, "en", "Holds o1 at vdd, driver off,\nwhile en = 0"),
+         ("MOA", 640, "va", "Holds o1 at vdd while pd = 1,\nwhen the head switch leaves va low")]
+for name, x, gate, note in holds:
+    hold = sh.mos("p", name, x, -780, "1u", "0.13u", 1, note=note, note_at=(x + 40, -740))
+    sh.wire(hold["s"], (x + 20, top))
+    body(hold)
+    sh.wire(hold["g"], (x - 100, -780))
+    sh.port("ipin", gate, x - 100, -780)
+    sh.wire(hold["d"], (x + 20, -640))
 
 sh.write(out, ["vdd", "vss", "o1", "out", "vbo", "en", "pd", "va"])
