@@ -282,15 +282,16 @@ Known limits
 ~~~~~~~~~~~~
 
 After the wake the output may pass its final value before it settles, by up to 10.4 mV at
-ss_1p08V_m20C and 0.6 V input (row wake_overshoot below) and by up to 18.2 mV at the cold crossing
-with best-case capacitors (``make crossings`` on commit 7047e02, input core extracted). A falling
-step of the whole range passes its final value by up to 10.9 mV at ff_1p08V_85C (row
-step_overshoot). Both lie inside the 2 us that the settling rows allow, and both stand in the
+ss_1p08V_m20C and 0.6 V input (row wake_overshoot below, from |follower run|) and by up to 18.2 mV
+at the cold crossing with best-case capacitors (``make crossings`` on commit 7047e02, input core
+extracted). A falling step of the whole range passes its final value by up to 10.9 mV at
+ff_1p08V_85C (row step_overshoot). The settling rows hold all the same, and both stand in the
 pending list against our own target of 10 mV.
 
-The input noise at 100 kHz misses its stretch goal at the typical corner (row input_noise below).
-Half of it is the pair's shot noise and a third the short mirror's flicker noise, and only more
-pair current would lower the pair's share.
+The input noise at 100 kHz misses its stretch goal at the typical corner (row input_noise below,
+from |follower run|). The Python model of the same run splits it by device: half of its power is
+the pair's and a third the short mirror's, mostly flicker noise, and only more pair current would
+lower the pair's share.
 
 Stretch rows
 ~~~~~~~~~~~~

@@ -644,3 +644,19 @@ Warnings of rppd vmax in the logs
     no vmax, so the model's default of 9.9e9 V applies, and the groups appear only in analyses whose
     direct Newton iteration failed before dynamic gmin stepping, on iterates that diverged. The
     operating points that converged are real, and no figure comes from a diverged iterate.
+
+Fold-node clamps that cost gain or step
+    Clamps from each fold node to vss, meant to stop the node rising to ``s``, were tried on the
+    schematic at the five corners in runs that were not kept. lv PMOS clamps with the gate on vss
+    conducted at the hot corners, where the fold nodes sit at 0.27 to 0.31 V, and took the gain at
+    0.6 V to 67.6 dB and the step overshoot to 28 mV. Clamps gated by the other fold node put their
+    gates on the fold nodes and raised the step overshoot to 23 mV. hv PMOS clamps stay off at the
+    fold node's level, and 4/0.5 um ones removed the wake's fall, but they raised the step
+    overshoot (``folded_clamp.txt``), so none was adopted. The device roles of the measurement code
+    know no hv PMOS, so the record's patch adds it with the clamps.
+
+make predict read the first circuit's budget
+    ``make predict`` ran ``predict.py``, which reads the ``gain_budget`` printout of the first
+    circuit and fails on the folded stage's. It now runs ``predict_margin.py``, whose operating
+    points are typed in, and the note Gain candidates names the commit that wrote
+    ``predictions.txt``.

@@ -64,8 +64,10 @@ The datasheet gives every row at every corner.
 | input_noise at 100 kHz (stretch) | 40 nV/rtHz or less | 69.8 nV/rtHz | (typical only) | unmet, gates nothing |
 | input_current at 85 C (reported) | none | 0.19 uA | 0.40 uA (ff, 1.32 V, 85 C) | reported |
 
-The gain at 0.6 V keeps 11 dB of margin and the gain over the range 5.6 dB. At the crossings of
-`make crossings` they are 73.2 dB and 57.0 dB at worst. The rows of our own (the margin targets,
+The rows model_ugb and model_phase_margin are the Python model's figures from the same run, and
+every other row is a transistor figure. The gain at 0.6 V keeps 11 dB of margin and the gain over
+the range 5.6 dB. At the crossings they are 73.2 dB and 57.0 dB at worst (`make crossings` on
+commit 7047e02, input core extracted). The rows of our own (the margin targets,
 headroom, overshoots, wake, offset at the range ends, illegal pin states) are printed by the
 sign-off as stretch rows, and the four that miss their targets (noise, the wake and step
 overshoots and the wake's fall) stand in `signoff/pending` with the records that tried them. The
