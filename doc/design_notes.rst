@@ -131,6 +131,7 @@ range_target            53 dB                 55.62 dB, ff_1p32V_85C          me
 bandwidth_target        8 MHz                 8.20 MHz, ss_1p08V_m20C         met
 stability_band          60 to 80 deg          70.4 to 79.7 deg                met
 offset_target           2 mV                  1.73 mV                         met
+core_offset_target      2 mV, core alone      1.65 mV                         met
 supply_target           230 uA                229.0 uA                        met
 powerdown_target        150 nA                124.1 nA                        met
 input_current_target    1 uA at 85 C          0.40 uA, ff_1p32V_85C           met
@@ -143,7 +144,9 @@ wake_fall               0 mV                  5.82 mV, ff_1p08V_85C           mi
 input_noise             40 nV/rtHz            69.8 nV/rtHz, tt_1p20V_27C      missed
 ======================= ===================== =============================== ========
 
-The misses stand in ``signoff/pending`` with the records that tried them. The wake meets its 1 us
+The row core_offset_target of ``signoff/input_core.toml`` was added after that run, and the figure
+beside it is the same run's core_offset_sigma, the same statistic of the same bench. The misses
+stand in ``signoff/pending`` with the records that tried them. The wake meets its 1 us
 target by less than a nanosecond at the top of the range at ss_1p08V_m20C.
 
 Gain
@@ -159,8 +162,9 @@ folded stage takes M1's drain onto a fold node, where the cascode divides its co
 ``make budget`` runs the ``gain_budget`` bench at the five corners on the schematic and prints each
 stage's gain, every conductance on ``o1`` and ``out`` and every device's VDS against its VDS,sat.
 The figures below are from commit d4482a8. At 0.6 V the two stages add up to 0.9 to 1.2 dB more
-than the loop bench's gain, since the budget takes the first stage's transconductance as one pair
-device's gmb, about 12 % more than the gmb1 that the model fits to the whole first stage.
+than the loop bench's gain, since the budget takes the first stage's transconductance as the mean
+gmb of the two pair devices, about 12 % more than the gmb1 that the model fits to the whole first
+stage.
 
 =============== ======= ============ ============= ====== ====== ====== ==============
 Corner          Input   First stage  Second stage  s      f      o1     MP4 on ``o1``
@@ -410,8 +414,9 @@ The bench then runs the loop and noise benches' decks on the whole follower at t
 prints both.
 
 The offset is the root sum of each device's threshold and current-factor mismatch, with the kit's
-figures for the lv devices, each referred to the input by its gm or current over gmb1. The noise is
-the sum over the devices of each block's short-circuit noise current, the first stage's over
+figures for the lv devices. The pair and the sinks feed the fold nodes and are referred to the well
+by a pair device's own gmb, and the mirror, whose currents reach ``o1`` in full, by gmb1. The noise
+is the sum over the devices of each block's short-circuit noise current, the first stage's over
 ``|Gm|`` and the output stage's over the driver and the load on ``o1``.
 
 The table gives the model against the transistors from the model bench in the sign-off of commit
