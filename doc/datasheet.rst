@@ -321,10 +321,14 @@ of 5 mV, no fall and 0.1 V. At the cold crossing with best-case capacitors and 0
 output reaches 0.1 V, falls back to about -5 mV and settles 1.35 us after enable (``make crossings``
 on commit f44a003, input core extracted).
 
-The least unity-gain bandwidth is 5.80 MHz at ss_1p08V_m20C, and the least phase margin over the
-input range 60.2 degrees at ff_1p32V_85C. Both meet the specification with less room than the
-follower had before the noise plan, since the pair's bulk transconductance spreads 3.2 times over
-the corners.
+The least unity-gain bandwidth at 0.6 V input is 5.80 MHz at ss_1p08V_m20C, and it is lower
+towards the top of the input range, since the wells rise against the pair's source there and the
+bulk transconductance falls. Every bandwidth figure here is for a follower without mismatch. At
+ss_1p08V_m20C the fold carries little current, so mismatch spreads the bandwidth widely there, and
+some followers fall below 5 MHz, most often near the top of the input range. The least phase margin
+over the input range is 60.2 degrees at ff_1p32V_85C (rows unity_gain_bandwidth and stability, from
+|follower run|). Both rows meet the specification with less room than the follower had before the
+noise plan, since the pair's bulk transconductance spreads 3.2 times over the corners.
 
 Stretch rows
 ~~~~~~~~~~~~

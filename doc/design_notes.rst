@@ -62,7 +62,7 @@ M6            100/0.3 um, 10 fingers   60 uA at 0.18 uA a square, in weak invers
 M7            hv 192/1 um, 12 fingers  twelve copies of MOB, 60 uA, hv for gm/gds above 100. A third
                                        of the landed current went to the tail
 CC            MIM 50 x 50 um           about 3.7 pF against the doubled gmb1, 5.6 MHz or more at every
-                                       corner
+                                       corner at 0.6 V input
 RZ            rppd 1/16 um             about 4.2 kohm, its zero in the left half plane near the
                                        unity-gain frequency. 20.5 um gave 51.4 degrees at the bottom of
                                        the range at ff_1p32V_85C, 16 um gives 60
@@ -458,7 +458,7 @@ ff_1p32V_85C_wcs    81.6 dB      64.2 dB      70.8 deg   0.80 us    0.2 mV
 
 The wake and its overshoot are the worst over the three inputs. Every crossing meets the
 specification's 60 dB at 0.6 V and 50 dB over the range with 21 and 14 dB to spare, and the unity-gain
-bandwidth is 7.46 MHz or more. The least phase margin over the range is 58.8 degrees at
+bandwidth at 0.6 V input is 7.46 MHz or more. The least phase margin over the range is 58.8 degrees at
 ss_1p08V_m20C_bcs, whose best-case capacitors put a smaller CC against the slow devices' poles,
 which meets the specification's 55 degrees and misses our band's 60. The largest is 92.1 degrees at
 ff_1p32V_85C_wcs. Every crossing starts up from a 1 us ramp within 0.39 us and draws at most

@@ -117,8 +117,8 @@ Choice
 
 Plan 1 is chosen. It is the only one of the two under the specification's stretch limit on noise,
 with 1.3 nV of room in the trial run, and it meets every locked row in the trial runs: the least
-unity-gain bandwidth is 5.7 MHz against 5 MHz and the least phase margin over the range 62.1 deg
-against 55 deg. Plan 2 settles cleanly (no fall, 5.6 mV of overshoot at worst) with ten more
+unity-gain bandwidth at 0.6 V input is 5.7 MHz against 5 MHz and the least phase margin over the
+range 62.1 deg against 55 deg. Plan 2 settles cleanly (no fall, 5.6 mV of overshoot at worst) with ten more
 degrees of phase margin at the fast hot corner, but gives 42.5 nV. The noise row is the
 specification's, so it comes first, and the targets of our own that Plan 1 misses (the bandwidth
 target of 8 MHz, the supply target of 230 uA, the noise target of 36 nV, the wake target of 1.0

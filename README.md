@@ -68,8 +68,8 @@ of the corners that the row names. The datasheet gives every row at every corner
 The rows model_ugb and model_phase_margin are the Python model's figures from the same run, and
 every other row is a transistor figure. The noise meets the specification's stretch limit since the
 pair was made three times wider and given twice the current, which cost most of the margin that the
-folded stage had on bandwidth and phase: the least unity-gain bandwidth keeps 0.80 MHz and the least
-phase margin 5.2 degrees. At the crossings the gain is 81.6 dB at 0.6 V and 64.2 dB over the range at worst, and the
+folded stage had on bandwidth and phase. The least unity-gain bandwidth at 0.6 V input keeps
+0.80 MHz, and less towards the top of the input range, and the least phase margin keeps 5.2 degrees. At the crossings the gain is 81.6 dB at 0.6 V and 64.2 dB over the range at worst, and the
 least phase margin 58.8 degrees (`make crossings` on commit f44a003, input core extracted). The output noise integrated from 1 kHz to 100 MHz is 174 uV rms at the
 typical corner, against 28.8 uV of kT/C on the 5 pF sample capacitor. The rows of our own (the
 margin targets, headroom, overshoots, the fold's distance from `s`, the order of the biases at wake,
